@@ -63,7 +63,23 @@ testmode: all
 	    signoff sim $(CONFIG) testmode --corner $$corner || exit 1; \
 	done
 
-core model logic:
+# ------------------------------------------------------------------------------
+# Drawn core
+# ------------------------------------------------------------------------------
+
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN    := khalba_driver khalba_sense khalba_cc_array
+GDS      := $(BUILD)/gds
+
+core: $(DRAWN:%=$(GDS)/%.gds)
+
+$(GDS)/%.gds: layout/khalba_core.tcl
+	@mkdir -p $(GDS) && rm -f $@
+	cd $(GDS) && CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/khalba_core.tcl > $*.log 2>&1 \
+	    || { tail -20 $*.log >&2; exit 1; }
+	@test -s $@ || { echo "make core: $@ not written" >&2; exit 1; }
+
+model logic:
 	@echo "make $@: not built yet (see signoff/pending)" >&2
 	@exit 1
 
