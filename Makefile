@@ -12,7 +12,7 @@ CORNERS  := tt ss_cold ff_hot
 # test-mode runs on transistors shorten the settle wait
 SHORT_SETTLE := 8
 
-.PHONY: all setup typ corners testmode core model logic check unit clean
+.PHONY: all setup typ long crossed corners testmode core model logic check unit clean
 
 TOOLS    := ngspice iverilog signoff
 
@@ -47,6 +47,18 @@ $(COSIM)/khalba_testmode_short.vvp: $(RTL)
 
 typ: setup all
 	signoff sim $(CONFIG) modulator --corner tt
+
+# 2048 clocks after 100, tone on the bin nearest fc + 10 kHz
+long: setup all
+	signoff sim $(CONFIG) modulator_long --corner tt
+
+# each block's shortest bench at the crossed corners, outside CI
+CROSSED_BENCHES := driver_loop sense_loop trim comparator dac retime startup
+CROSSED_CORNERS := ss_hot_high,ss_hot_low,ff_cold_low,ff_cold_high,ff_hot_low,ff_hot_high
+
+crossed: setup all
+	signoff sim runs/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) \
+	    --out $(BUILD)/crossed | tee $(BUILD)/crossed.log
 
 # fixed-seed mismatch of the comparator and the Cc array at every corner
 corners: all
@@ -87,9 +99,14 @@ model logic:
 # Checks
 # ------------------------------------------------------------------------------
 
-# the pending list is printed whatever the verdict, then the verdict decides
-check: setup unit all
-	@status=0; signoff run $(CONFIG) || status=$$?; \
+# every configuration is signed off, the pending list is printed whatever
+# the verdicts, and then any FAIL or ERROR fails the check
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+check: setup unit all core
+	@status=0; for config in $(CONFIGS); do \
+	    signoff run $$config || status=1; \
+	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 unit:

@@ -5,6 +5,7 @@ khalba_comparator testbench
 
 .param vstep = 1m
 .param vofs  = 0
+.param vaux  = 0
 
 * supply and clock
 vdd  vdd  0 {vdd}
@@ -18,7 +19,11 @@ vsn  sn   cm pulse({-vofs/2-vstep/2} {-vofs/2+vstep/2} 100n 1n 1n 124n 250n)
 rsp  sp   inp 1k
 rsn  sn   inn 1k
 
-xdut vdd 0 clkc inp inn q qb khalba_comparator
+* offset-loop inputs around mid-rail, as the DC loop's divider gives them
+vauxp auxp cm {vaux/2}
+vauxn auxn cm {-vaux/2}
+
+xdut vdd 0 clkc inp inn auxp auxn q qb khalba_comparator
 
 * flip-flop input and wire
 cq  q  0 10f
@@ -29,33 +34,47 @@ set num_threads=1
 save v(clkc) v(inp) v(inn) v(sp) v(sn) v(q) v(qb) i(vdd)
 
 * offset by bisection, one decision per run
-* the search state is kept in variables because every tran opens a new plot
-set low = -20m
-set high = 20m
-set step = 0
+* The search state is kept in variables because every tran opens a new plot.
+* It runs again with 200 mV on the offset-loop pair for that pair's gain.
 alterparam vstep = 0
-while $step < 14
-  let mid = 0.5*($low+$high)
-  alterparam vofs = $&mid
-  reset
-  tran 10p 60n
-  meas tran qmid find v(q) at=58n
-  let half = 0.5*vecmax(v(clkc))
-  let mid = 0.5*($low+$high)
-  if qmid > half
-    set high = "$&mid"
-  else
-    set low = "$&mid"
+foreach aux 0 0.2
+  alterparam vaux = $aux
+  set low = -40m
+  set high = 40m
+  set step = 0
+  while $step < 15
+    let mid = 0.5*($low+$high)
+    alterparam vofs = $&mid
+    reset
+    tran 10p 60n
+    meas tran qmid find v(q) at=58n
+    let half = 0.5*vecmax(v(clkc))
+    let mid = 0.5*($low+$high)
+    if qmid > half
+      set high = "$&mid"
+    else
+      set low = "$&mid"
+    end
+    let next = $step + 1
+    set step = "$&next"
   end
-  let next = $step + 1
-  set step = "$&next"
+  if $aux = 0
+    set threshold = "$low"
+    set threshold_high = "$high"
+  end
 end
-let threshold = 0.5*($low+$high)
+let threshold = 0.5*($threshold+$threshold_high)
 let offset = 1e3*threshold
 echo "offset_mv = $&offset"
 
+* threshold shift per volt on the offset-loop pair
+let shifted = 0.5*($low+$high)
+let aux_gain = (threshold - shifted)/0.2
+echo "aux_gain = $&aux_gain"
+
 * 1 mV either side of this sample's threshold, sign flipped every clock
 alterparam vofs = $&threshold
+alterparam vaux = 0
 alterparam vstep = 1m
 reset
 tran 10p 520n

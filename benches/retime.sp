@@ -31,10 +31,14 @@ vsn    sn    cm    pwl(0n -25m 100n -25m 101n 1m 225n 1m 226n 25m 350n 25m 351n 
 rsp    sp    inp   1k
 rsn    sn    inn   1k
 
-xcomp  vddc 0 clkc inp inn q qb khalba_comparator
+xcomp  vddc 0 clkc inp inn cm cm q qb khalba_comparator
 xdut   vddr 0 clk rst_n test_en q prbs bit d db clkc khalba_retime
 
-* DAC as the switch load
+* The DC loop only loads d and db here. Its outputs would move the threshold
+* by the pattern's own mean and turn the 2 mV decisions over.
+xloop  vdd 0 d db test_en loop_p loop_n khalba_dc_loop
+
+* DAC and DC loop as the switch load
 iref   vdd   ibias 10u
 xbias  vdd 0 ibias vbp vcm khalba_bias
 xdac   vdd 0 ibias vbp d db outp outn khalba_dac
@@ -95,6 +99,19 @@ foreach k 2 4 5 6
 end
 let delay_ns = 1e9*delay
 echo "clk_to_d_ns = $&delay_ns"
+
+* DAC edge behind the comparator's decision
+* Clocks 4 and 9 decide on 2 mV and clocks 5 and 8 on 50 mV, and at each of
+* them both q and d change, so d must come after q.
+let lead = 1
+foreach k 4 5 8 9
+  let t = 20.5n + 125n*$k - 2n
+  meas tran tq when v(q)=$&half td=$&t cross=1
+  meas tran tdk when v(d)=$&half td=$&t cross=1
+  let lead = min(lead, tdk - tq)
+end
+let lead_ns = 1e9*lead
+echo "decision_lead_ns = $&lead_ns"
 
 * comparator clock delay
 meas tran tclkc trig v(clk) val=$&half rise=2 targ v(clkc) val=$&half rise=2

@@ -7,7 +7,7 @@ KHALBA production test mode, Cc 5% above and below C0
 
 .param fs     = 8e6
 .param code   = 8
-.param clocks = 84
+.param clocks = 92
 .csparam supply = {vdd}
 .csparam tstop  = {clocks/fs}
 .csparam fs_cs  = {fs}
@@ -76,23 +76,27 @@ aread [rst_n clk test_en comp_above comp_below] [rst_d clk_d test_en_d comp_abov
 .model read_bridge adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=50p fall_delay=50p)
 
 acorrelator [rst_d clk_d test_en_d comp_above_d comp_below_d]
-+ [s1_7 s1_6 s1_5 s1_4 s1_3 s1_2 s1_1 s1_0 s0_7 s0_6 s0_5 s0_4 s0_3 s0_2 s0_1 s0_0
-+  prbs_above_d prbs_below_d above1_d above0_d done1_d done0_d] correlator
++ [e1_3 e1_2 e1_1 e1_0 e0_3 e0_2 e0_1 e0_0
++  s1_7 s1_6 s1_5 s1_4 s1_3 s1_2 s1_1 s1_0 s0_7 s0_6 s0_5 s0_4 s0_3 s0_2 s0_1 s0_0
++  prbs_above_d prbs_below_d above1_d above0_d valid1_d valid0_d done1_d done0_d] correlator
 .model correlator d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/khalba_testmode_short.vvp"]
 
 adrive [prbs_above_d prbs_below_d] [prbs_above prbs_below] drive_bridge
 .model drive_bridge dac_bridge(out_low=0 out_high={vdd} t_rise=200p t_fall=200p)
 
-aresult [s1_7 s1_6 s1_5 s1_4 s1_3 s1_2 s1_1 s1_0 s0_7 s0_6 s0_5 s0_4 s0_3 s0_2 s0_1 s0_0
-+ above1_d above0_d done1_d done0_d]
-+ [sa1_7 sa1_6 sa1_5 sa1_4 sa1_3 sa1_2 sa1_1 sa1_0 sa0_7 sa0_6 sa0_5 sa0_4 sa0_3 sa0_2 sa0_1 sa0_0
-+ above1 above0 done1 done0] drive_bridge
+aresult [e1_3 e1_2 e1_1 e1_0 e0_3 e0_2 e0_1 e0_0
++ s1_7 s1_6 s1_5 s1_4 s1_3 s1_2 s1_1 s1_0 s0_7 s0_6 s0_5 s0_4 s0_3 s0_2 s0_1 s0_0
++ above1_d above0_d valid1_d valid0_d done1_d done0_d]
++ [ea1_3 ea1_2 ea1_1 ea1_0 ea0_3 ea0_2 ea0_1 ea0_0
++ sa1_7 sa1_6 sa1_5 sa1_4 sa1_3 sa1_2 sa1_1 sa1_0 sa0_7 sa0_6 sa0_5 sa0_4 sa0_3 sa0_2 sa0_1 sa0_0
++ above1 above0 valid1 valid0 done1 done0] drive_bridge
 
 .control
 set num_threads=1
 save v(sa1_7) v(sa1_6) v(sa1_5) v(sa1_4) v(sa1_3) v(sa1_2) v(sa1_1) v(sa1_0)
 save v(sa0_7) v(sa0_6) v(sa0_5) v(sa0_4) v(sa0_3) v(sa0_2) v(sa0_1) v(sa0_0)
-save v(above1) v(above0) v(done1) v(done0)
+save v(ea1_3) v(ea1_2) v(ea1_1) v(ea1_0) v(ea0_3) v(ea0_2) v(ea0_1) v(ea0_0)
+save v(above1) v(above0) v(valid1) v(valid0) v(done1) v(done0)
 save v(xabove.sense_p) v(xabove.sense_n) v(xbelow.sense_p) v(xbelow.sense_n)
 tran 1n $&tstop 0 2n
 
@@ -110,9 +114,13 @@ let step_below_mv = 1e3 * step_below
 echo "step_above_mv = $&step_above_mv"
 echo "step_below_mv = $&step_below_mv"
 
+* direction-free part of the step, the same for both parts
+let bias_mv = (step_above_mv + step_below_mv) / 2
+echo "bias_mv = $&bias_mv"
+
 * final levels for the post-processor
 echo "vdd $&supply" > testmode.levels
-foreach name above1 above0 done1 done0 sa1_7 sa1_6 sa1_5 sa1_4 sa1_3 sa1_2 sa1_1 sa1_0 sa0_7 sa0_6 sa0_5 sa0_4 sa0_3 sa0_2 sa0_1 sa0_0
+foreach name above1 above0 valid1 valid0 done1 done0 ea1_3 ea1_2 ea1_1 ea1_0 ea0_3 ea0_2 ea0_1 ea0_0 sa1_7 sa1_6 sa1_5 sa1_4 sa1_3 sa1_2 sa1_1 sa1_0 sa0_7 sa0_6 sa0_5 sa0_4 sa0_3 sa0_2 sa0_1 sa0_0
   let level = v($name)[length(v($name)) - 1]
   echo "$name $&level" >> testmode.levels
 end

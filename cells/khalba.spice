@@ -16,7 +16,8 @@ xbridge vdd vss dp dn sp sn trim3 trim2 trim1 trim0 khalba_cc_array
 
 * sense and decision
 xsense vdd vss ibias vbp vcm test_en sp sn sense_p sense_n khalba_sense
-xcomparator vdd vss clkc sense_p sense_n comp comp_b khalba_comparator
+xcomparator vdd vss clkc sense_p sense_n auxp auxn comp comp_b khalba_comparator
+xdcloop vdd vss dac_d dac_db test_en auxp auxn khalba_dc_loop
 xretime vdd vss clk rst_n test_en comp prbs bit dac_d dac_db clkc khalba_retime
 
 * wire loads

@@ -2,7 +2,7 @@
 * khalba_comparator.spice  --  clocked StrongARM comparator with SR latch
 * ------------------------------------------------------------------------------
 
-.subckt khalba_comparator vdd vss clkc inp inn q qb
+.subckt khalba_comparator vdd vss clkc inp inn auxp auxn q qb
 
 * ------------------------------------------------------------------------------
 * StrongARM latch
@@ -14,8 +14,15 @@ xtail  tail   clkc   vss    vss  sky130_fd_pr__nfet_01v8     w=4  l=0.5  ad=1.16
 * input pair
 * 4/4 gives 16 um2 per side for about 1.25 mV of sigma, and its narrow
 * width halves the kickback of an 8/2 pair for 1 ns more delay
-xinp   nodep  inp    tail   vss  sky130_fd_pr__nfet_01v8     w=4  l=4    ad=1.16 as=1.16 pd=8.58  ps=8.58
-xinn   noden  inn    tail   vss  sky130_fd_pr__nfet_01v8     w=4  l=4    ad=1.16 as=1.16 pd=8.58  ps=8.58
+* lvt, so the pair still conducts at ss_cold with its inputs near 0.7 V
+xinp   nodep  inp    tail   vss  sky130_fd_pr__nfet_01v8_lvt w=4  l=4    ad=1.16 as=1.16 pd=8.58  ps=8.58
+xinn   noden  inn    tail   vss  sky130_fd_pr__nfet_01v8_lvt w=4  l=4    ad=1.16 as=1.16 pd=8.58  ps=8.58
+
+* offset-loop pair
+* an eighth of the main pair's W/L, so the DC loop's input range is a few
+* tens of mV, and 8 um2 a side keeps its own offset small once scaled down
+xauxp  nodep  auxp   tail   vss  sky130_fd_pr__nfet_01v8_lvt w=1  l=8    ad=0.29 as=0.29 pd=2.58  ps=2.58
+xauxn  noden  auxn   tail   vss  sky130_fd_pr__nfet_01v8_lvt w=1  l=8    ad=0.29 as=0.29 pd=2.58  ps=2.58
 
 * cross-coupled nmos
 xlatn1 outm   outp   nodep  vss  sky130_fd_pr__nfet_01v8     w=2  l=0.5  ad=0.58 as=0.58 pd=4.58  ps=4.58

@@ -12,6 +12,11 @@ from pathlib import Path
 import numpy as np
 
 
+BAND_HZ        = 62.5e3
+WRONG_MARGIN_V = 5e-3
+AUX_GAIN_MAX   = 0.12
+
+
 class MeasureError(Exception):
     pass
 
@@ -123,6 +128,56 @@ def tone_dbfs(bits, fin, fs):
     return 20 * math.log10(amplitude * np.sinc(fin / fs))
 
 
+def sqnr_db(bits, fin, fs, fc, half_band):
+    """In-band SQNR of a bitstream whose tone sits exactly on an FFT bin.
+
+    A Hann window puts an on-bin tone into its own bin and one bin each side,
+    so those three bins are the signal and every other bin within fc +- half
+    the band is noise.
+    """
+    bits = np.asarray(bits, dtype=float)
+    count = len(bits)
+    if count < 64:
+        raise MeasureError("too few bits for an SQNR")
+    tone_bin = fin * count / fs
+    if abs(tone_bin - round(tone_bin)) > 1e-6:
+        raise MeasureError(f"tone at {fin:.6g} Hz is not on an FFT bin of {count} points")
+    tone_bin = int(round(tone_bin))
+    low = int(math.ceil((fc - half_band) * count / fs))
+    high = int(math.floor((fc + half_band) * count / fs))
+    if not low + 1 <= tone_bin <= high - 1:
+        raise MeasureError("tone outside the band")
+    window = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(count) / count)
+    power = np.abs(np.fft.fft(bits * window)) ** 2
+    signal = power[tone_bin - 1:tone_bin + 2].sum()
+    noise = power[low:high + 1].sum() - signal
+    if signal <= 0 or noise <= 0:
+        raise MeasureError("no signal or no noise in the band")
+    return 10 * math.log10(signal / noise)
+
+
+def rising_edges(time, wave, threshold):
+    """Times at which wave rises through threshold, linearly interpolated."""
+    above = wave >= threshold
+    index = np.flatnonzero(~above[:-1] & above[1:])
+    fraction = (threshold - wave[index]) / (wave[index + 1] - wave[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def wrong_decisions(sense_at_edges, decisions, margin):
+    """Decisions against the sign of the comparator input where it exceeds margin.
+
+    margin may be one value or one per decision.
+    """
+    sense_at_edges = np.asarray(sense_at_edges, dtype=float)
+    decisions = np.asarray(decisions, dtype=float)
+    margin = np.broadcast_to(np.asarray(margin, dtype=float), sense_at_edges.shape)
+    if sense_at_edges.shape != decisions.shape or sense_at_edges.size == 0:
+        raise MeasureError("decisions and sense samples do not pair up")
+    clear = np.abs(sense_at_edges) > margin
+    return int(np.sum(clear & (np.sign(sense_at_edges) != decisions)))
+
+
 def peak_abs(values):
     values = np.asarray(values, dtype=float)
     if values.size == 0:
@@ -149,30 +204,113 @@ def signed_word(levels):
 # Benches
 # ------------------------------------------------------------------------------
 
+def clock_bits(table, params):
+    """The retimed bit of each clock in the retained window, as +1 / -1."""
+    if "bit" not in table:
+        raise MeasureError("no column bit")
+    period = 1 / params["fs"]
+    clocks = int(round(params["clocks"]))
+    if clocks < 2:
+        raise MeasureError("fewer than two clocks retained")
+    # bit is read just before the next rising edge, where it is settled
+    instants = params["tstart"] + (np.arange(clocks) + 1) * period - params["delay"]
+    return logic_levels(sample(table["time"], table["bit"], instants), params["vdd"])
+
+
+def bit_changes(bits):
+    return int(np.count_nonzero(np.diff(np.asarray(bits)) != 0))
+
+
+def longest_run(bits):
+    """Clocks in the longest stretch of one constant bit."""
+    bits = np.asarray(bits)
+    if bits.size == 0:
+        raise MeasureError("no bits")
+    ends = np.flatnonzero(np.diff(bits) != 0)
+    edges = np.concatenate(([-1], ends, [bits.size - 1]))
+    return int(np.max(np.diff(edges)))
+
+
+def offset_start(folder):
+    """Bit changes from rest with a quantizer offset of each sign (1 favours zeros)."""
+    params = read_params(folder / "offset.params", ["fs", "vdd", "tstart", "clocks", "delay"])
+    figures = {}
+    changes = []
+    for sign, label in (("1", "positive"), ("-1", "negative")):
+        bits = clock_bits(read_table(folder / f"offset_{sign}.txt"), params)
+        changes.append(bit_changes(bits))
+        figures[f"changes_{label}"] = changes[-1]
+        figures[f"longest_run_{label}"] = longest_run(bits)
+        figures[f"ones_share_{label}"] = float(np.mean(bits > 0))
+    figures["changes_min"] = min(changes)
+    return figures
+
+
 def modulator(folder):
     params = read_params(folder / "modulator.params", ["fs", "fin", "vdd", "tstart", "clocks", "delay"])
     table = read_table(folder / "modulator.txt")
-    for name in ("bit", "sense"):
+    for name in ("sense", "comp", "clkc", "aux"):
         if name not in table:
             raise MeasureError(f"modulator.txt: no column {name}")
     time = table["time"]
     period = 1 / params["fs"]
     clocks = int(round(params["clocks"]))
-    # bit is read just before the next rising edge, where it is settled
-    instants = params["tstart"] + (np.arange(clocks) + 1) * period - params["delay"]
-    bits = logic_levels(sample(time, table["bit"], instants), params["vdd"])
+    bits = clock_bits(table, params)
     window = time >= params["tstart"]
+
+    # comparator decisions, read half a clock after each of its sampling edges
+    edges = rising_edges(time, table["clkc"], 0.5 * params["vdd"])
+    edges = edges[(edges >= params["tstart"]) & (edges + period <= time[-1])]
+    if len(edges) < clocks - 2:
+        raise MeasureError(f"{len(edges)} comparator clock edges in {clocks} clocks")
+    sense_at_edges = sample(time, table["sense"], edges)
+    decisions = logic_levels(sample(time, table["comp"], edges + period / 2), params["vdd"])
+
+    # The DC loop moves the threshold by its auxiliary pair's gain times aux,
+    # which the comparator row on aux_gain bounds, so a decision is wrong only
+    # past that shift as well as the margin.
+    margin = WRONG_MARGIN_V + AUX_GAIN_MAX * np.abs(sample(time, table["aux"], edges))
+
     return {
         "tone_dbfs": tone_dbfs(bits, params["fin"], params["fs"]),
         "sense_peak_v": peak_abs(table["sense"][window]),
         "ones_share": float(np.mean(bits > 0)),
+        "wrong_decisions": wrong_decisions(sense_at_edges, decisions, margin),
+        "bits": bits,
     }
 
 
+def modulator_short(folder):
+    figures = modulator(folder)
+    del figures["bits"]
+    return figures
+
+
+def modulator_long(folder):
+    figures = modulator(folder)
+    params = read_params(folder / "modulator.params", ["fs", "fin"])
+    figures["sqnr_db"] = sqnr_db(figures.pop("bits"), params["fin"], params["fs"],
+                                 params["fs"] / 4, BAND_HZ / 2)
+    return figures
+
+
+def unsigned_word(levels):
+    """Value of logic levels given MSB first (+1 is a one)."""
+    return signed_word([-1] + list(levels))
+
+
 def testmode(folder):
-    """Sign results of the two test-mode parts (1: Cc above C0, 0: Cc below)."""
-    names = ["vdd", "above1", "above0", "done1", "done0"]
-    names += [f"sa{part}_{bit}" for part in (1, 0) for bit in range(8)]
+    """Results of the two test-mode parts (1: Cc above C0, 0: Cc below).
+
+    A part's sign is right only when the correlator gave a decision. Its
+    share is the sum taken the right way over the edges it counted, so 1 is
+    every edge agreeing and 0 is what a stuck comparator gives.
+    """
+    names = ["vdd"]
+    for part in (1, 0):
+        names += [f"above{part}", f"valid{part}", f"done{part}"]
+        names += [f"sa{part}_{bit}" for bit in range(8)]
+        names += [f"ea{part}_{bit}" for bit in range(4)]
     levels = read_params(folder / "testmode.levels", names)
     vdd = levels["vdd"]
 
@@ -181,18 +319,31 @@ def testmode(folder):
 
     figures = {}
     right = 0
-    for part, label, expected in ((1, "above", 1), (0, "below", -1)):
+    shares = []
+    for part, label, sign in ((1, "above", -1), (0, "below", 1)):
         if level(f"done{part}") < 0:
             raise MeasureError(f"part {label}: correlator not done at the end of the run")
-        word = [level(f"sa{part}_{bit}") for bit in range(7, -1, -1)]
-        figures[f"sum_{label}"] = signed_word(word)
-        if level(f"above{part}") == expected:
+        total = signed_word([level(f"sa{part}_{bit}") for bit in range(7, -1, -1)])
+        edges = unsigned_word([level(f"ea{part}_{bit}") for bit in range(3, -1, -1)])
+        if edges == 0:
+            raise MeasureError(f"part {label}: no edges counted")
+        figures[f"sum_{label}"] = total
+        figures[f"edges_{label}"] = edges
+        shares.append(sign * total / edges)
+        above = level(f"above{part}") > 0
+        if level(f"valid{part}") > 0 and above == (sign < 0):
             right += 1
     figures["right_signs"] = right
+    figures["worst_share"] = min(shares)
     return figures
 
 
-BENCHES = {"modulator": modulator, "testmode": testmode}
+BENCHES = {
+    "modulator":      modulator_short,
+    "modulator_long": modulator_long,
+    "offset_start":   offset_start,
+    "testmode":       testmode,
+}
 
 
 def main(argv=None):
