@@ -37,7 +37,7 @@ cwdb    db      0       20f
 * Driver
 * ------------------------------------------------------------------------------
 
-xdriver   vdd_drv 0 ibias vbp vcm inp inn sump sumn dp dn khalba_driver
+xdriver   vdd_drv 0 ibias vbp vcm inp inn sump sumn sump sumn cmfb cmfb dp dn khalba_driver
 xload     vdd 0 ibias vbp vcm d db sump sumn dp dn trim3 trim2 trim1 trim0 driver_load
 
 * input legs at rest, 1 kohm source
@@ -48,15 +48,16 @@ rsrcn     cmref inn 1k
 * Driver copy with its loops broken
 * ------------------------------------------------------------------------------
 
-* The core and the summing network of the driver are placed apart here, so
-* the probes can break both loops. With every probe at 0 V this copy is
-* khalba_driver again. It has its own bias and loads, so the probes disturb
-* nothing the transient measures. Its DAC bit is held at the starting state
-* of the main bit.
+* Both loops are broken between the block's own ports (pair gates apart from
+* the summing nodes, load gates apart from the CMFB output), so the same deck
+* runs on the extracted layout. With every probe at 0 V this copy is the
+* driver above. It has its own bias and loads, so the probes disturb nothing
+* the transient measures. Its DAC bit is held at the starting state of the
+* main bit.
 ireflp    vdd ibias_loop 10u
 xbiaslp   vdd 0 ibias_loop vbp_loop vcm_loop khalba_bias
-xcore     vdd 0 ibias_loop vbp_loop vcm_loop gatep gaten loopp loopn sensep sensen khalba_driver_core
-xfeedback 0 loopinp loopinn sump_loop sumn_loop loopp loopn khalba_driver_feedback
+xdriverlp vdd 0 ibias_loop vbp_loop vcm_loop loopinp loopinn sump_loop sumn_loop
++         gatep gaten cmfb_loop cmgate loopp loopn khalba_driver
 xloadloop vdd 0 ibias_loop vbp_loop vcm_loop 0 vdd sump_loop sumn_loop loopp loopn
 +         trim3 trim2 trim1 trim0 driver_load
 rloopinp  cmref loopinp 1k
@@ -68,13 +69,9 @@ vproben   gaten     sumn_loop dc 0 ac 0
 iprobep   0         gatep     dc 0 ac 0
 iproben   0         gaten     dc 0 ac 0
 
-* common-mode loop, broken at the common-mode sense resistors
-* The gates carry almost no common-mode loop, because the tail rejects it, so
-* a common-mode pair there would leave the CMFB loop closed.
-vcmprobep sensep    loopp     dc 0 ac 0
-vcmproben sensen    loopn     dc 0 ac 0
-icmprobep 0         sensep    dc 0 ac 0
-icmproben 0         sensen    dc 0 ac 0
+* common-mode loop, broken between the CMFB output and the load gates
+vcmprobe  cmgate    cmfb_loop dc 0 ac 0
+icmprobe  0         cmgate    dc 0 ac 0
 
 * ------------------------------------------------------------------------------
 * Loads
@@ -116,8 +113,8 @@ cwsensen sense_n vss 40f
 
 .control
 set num_threads=1
-save dp dn sump sumn vcm vidd#branch sump_loop sumn_loop gatep gaten loopp loopn sensep sensen
-+ vprobep#branch vproben#branch vcmprobep#branch vcmproben#branch
+save dp dn sump sumn vcm vidd#branch sump_loop sumn_loop gatep gaten cmfb_loop cmgate
++ vprobep#branch vproben#branch vcmprobe#branch
 
 * operating point
 op
@@ -156,19 +153,16 @@ alter @iprobep[acmag] = 0
 alter @iproben[acmag] = 0
 
 * common-mode loop, voltage then current injection
-alter @vcmprobep[acmag] = 0.5
-alter @vcmproben[acmag] = 0.5
+alter @vcmprobe[acmag] = 1
 ac dec 40 10 1g
-let vreturn  = v(loopp)+v(loopn)
-let vforward = v(sensep)+v(sensen)
+let vreturn  = v(cmfb_loop)
+let vforward = v(cmgate)
 let cm_tv = -vreturn/vforward
-alter @vcmprobep[acmag] = 0
-alter @vcmproben[acmag] = 0
-alter @icmprobep[acmag] = 1
-alter @icmproben[acmag] = 1
+alter @vcmprobe[acmag] = 0
+alter @icmprobe[acmag] = 1
 ac dec 40 10 1g
-let ireturn  = i(vcmprobep)+i(vcmproben)
-let iforward = 2-ireturn
+let ireturn  = i(vcmprobe)
+let iforward = 1-ireturn
 let cm_ti = ireturn/iforward
 let cm_loop = (ac3.cm_tv*cm_ti-1)/(ac3.cm_tv+cm_ti+2)
 let cm_db = db(cm_loop)
@@ -180,43 +174,78 @@ meas ac cm_ugf when cm_db=0 cross=last
 meas ac cm_phase_ugf find cm_phase when cm_db=0 cross=last
 let cm_ugf_mhz = cm_ugf/1e6
 let cm_pm_deg = 180+cm_phase_ugf
-alter @icmprobep[acmag] = 0
-alter @icmproben[acmag] = 0
+alter @icmprobe[acmag] = 0
 
 * DAC steps up at 200 ns and back at 500 ns
 tran 0.1n 800n 0 0.1n
 let vdiff = v(dp)-v(dn)
+let vcmout = (v(dp)+v(dn))/2
+let vsum = v(sump)-v(sumn)
 let isupply = i(vidd)
 let idd = -1
+meas tran idd avg isupply from=150n to=200n
+let idd_ua = idd*1e6
+
+* levels before each edge and at the end of each half
 let base = 0
 let high = 0
 let low = 0
-meas tran idd avg isupply from=150n to=200n
+let dp_high = 0
+let dp_low = 0
+let dn_high = 0
+let dn_low = 0
+let cm_base = 0
+let cm_mid = 0
+let sum_base = 0
+let sum_mid = 0
 meas tran base avg vdiff from=150n to=200n
 meas tran high avg vdiff from=460n to=500n
 meas tran low avg vdiff from=760n to=800n
-let idd_ua = idd*1e6
-let vsum = v(sump)-v(sumn)
-let sum_peak = 0
-meas tran sum_peak max vsum from=200n to=300n
-let sum_peak_mv = 1000*sum_peak
+meas tran dp_high avg v(dp) from=460n to=500n
+meas tran dp_low avg v(dp) from=760n to=800n
+meas tran dn_high avg v(dn) from=460n to=500n
+meas tran dn_low avg v(dn) from=760n to=800n
+meas tran cm_base avg vcmout from=150n to=200n
+meas tran cm_mid avg vcmout from=460n to=500n
+meas tran sum_base avg vsum from=150n to=200n
+meas tran sum_mid avg vsum from=460n to=500n
+let step_mv = 1000*(high-base)
 let band = 0.01*abs(high-base)
 
-* distance outside the 1% band, which crosses zero for the last time when the
-* step has settled, with or without overshoot
-let rise_outside = abs(vdiff-high)-band
-let fall_outside = abs(vdiff-low)-band
-let rise_end = -1
-let fall_end = -1
-meas tran rise_end when rise_outside=0 cross=last from=201n to=500n
-meas tran fall_end when fall_outside=0 cross=last from=501n to=800n
-let rise_ns = 1e9*(rise_end-200n)
-let fall_ns = 1e9*(fall_end-500n)
-let settle_ns = rise_ns
-if fall_ns > rise_ns
-  let settle_ns = fall_ns
-end
-let step_mv = 1000*(high-base)
+* peak summing-node and common-mode excursions on either edge
+let sum_dev = abs(vsum-sum_base)
+let sum_dev2 = abs(vsum-sum_mid)
+let cm_dev = abs(vcmout-cm_base)
+let cm_dev2 = abs(vcmout-cm_mid)
+let sum_rise = -1
+let sum_fall = -1
+let cm_rise = -1
+let cm_fall = -1
+meas tran sum_rise max sum_dev from=200n to=450n
+meas tran sum_fall max sum_dev2 from=500n to=750n
+meas tran cm_rise max cm_dev from=200n to=450n
+meas tran cm_fall max cm_dev2 from=500n to=750n
+let sum_peak_mv = 1000*max(sum_rise,sum_fall)
+let cm_kick_mv = 1000*max(cm_rise,cm_fall)
+
+* single-ended settling, each output to 1% of the differential step
+* The distance outside the band crosses zero for the last time when the
+* output has settled, with or without overshoot.
+let dp_rise_out = abs(v(dp)-dp_high)-band
+let dn_rise_out = abs(v(dn)-dn_high)-band
+let dp_fall_out = abs(v(dp)-dp_low)-band
+let dn_fall_out = abs(v(dn)-dn_low)-band
+let dp_rise_end = -1
+let dn_rise_end = -1
+let dp_fall_end = -1
+let dn_fall_end = -1
+meas tran dp_rise_end when dp_rise_out=0 cross=last from=201n to=500n
+meas tran dn_rise_end when dn_rise_out=0 cross=last from=201n to=500n
+meas tran dp_fall_end when dp_fall_out=0 cross=last from=501n to=800n
+meas tran dn_fall_end when dn_fall_out=0 cross=last from=501n to=800n
+let rise_ns = 1e9*(max(dp_rise_end,dn_rise_end)-200n)
+let fall_ns = 1e9*(max(dp_fall_end,dn_fall_end)-500n)
+let settle_ns = max(rise_ns,fall_ns)
 
 * figures
 echo "pm_deg = $&ac2.pm_deg"
@@ -224,12 +253,13 @@ echo "cm_pm_deg = $&ac4.cm_pm_deg"
 echo "settle_ns = $&settle_ns"
 echo "idd_ua = $&idd_ua"
 echo "dc_loop_gain_db = $&ac2.dc_loop_gain_db"
+echo "sum_peak_mv = $&sum_peak_mv"
+echo "cm_kick_mv = $&cm_kick_mv"
 echo "ugf_mhz = $&ac2.ugf_mhz"
 echo "cm_dc_gain_db = $&ac4.cm_dc_gain_db"
 echo "cm_ugf_mhz = $&ac4.cm_ugf_mhz"
 echo "cm_error_mv = $&op1.cm_error_mv"
 echo "step_mv = $&step_mv"
-echo "sum_peak_mv = $&sum_peak_mv"
 echo "rise_ns = $&rise_ns"
 echo "fall_ns = $&fall_ns"
 .endc
