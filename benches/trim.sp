@@ -6,6 +6,7 @@ KHALBA bridge trim, feedthrough at 1.25 fc over codes 0 to 15
 .param fs     = 8e6
 .param code   = 8
 .param motion = 1
+.param probe_sp = 1
 .csparam c0_farad = 2e-12
 .csparam rm_ohm   = 5e3
 
@@ -57,6 +58,22 @@ c0 dp sp 2p
 cpad_dp dp 0 1p
 cpad_sp sp 0 1p
 
+* ------------------------------------------------------------------------------
+* Ground capacitance probe
+* ------------------------------------------------------------------------------
+
+* A second bridge with its own pad on sp. Every other terminal is held at
+* mid-rail, and the current that reaches vss and vdd is sp's or sn's
+* capacitance to ground.
+vprobe_vdd vdd probe_vdd 0
+vprobe_vss probe_vss 0 0
+vprobe_dp probe_dp 0 {vdd/2}
+vprobe_dn probe_dn 0 {vdd/2}
+vprobe_sp probe_sp 0 dc {vdd/2} ac {probe_sp}
+vprobe_sn probe_sn 0 dc {vdd/2} ac {1 - probe_sp}
+cprobe_pad probe_sp probe_vss 1p
+xprobe probe_vdd probe_vss probe_dp probe_dn probe_sp probe_sn trim3 trim2 trim1 trim0 khalba_cc_array
+
 .control
 set num_threads=1
 let frequency = 2.5e6
@@ -92,6 +109,29 @@ let residual_pct = residual[best]
 echo "code = $&best"
 echo "residual_pct = $&residual_pct"
 echo "feedthrough_db = $&feedthrough_db"
+
+* range of C0 left before the code reaches 0 or 15
+let range_low_pct = residual[0]
+let range_high_pct = -residual[15]
+echo "range_low_pct = $&range_low_pct"
+echo "range_high_pct = $&range_high_pct"
+
+* sp and sn to ground at the nearest code, sp with its pad
+destroy
+alterparam probe_sp = 1
+reset
+ac lin 1 2.5meg 2.5meg
+let sp_ground_ff = 1e15 * imag(i(vprobe_vss) - i(vprobe_vdd)) / omega
+set sp_ground = "$&sp_ground_ff"
+destroy
+alterparam probe_sp = 0
+reset
+ac lin 1 2.5meg 2.5meg
+let sn_ground_ff = 1e15 * imag(i(vprobe_vss) - i(vprobe_vdd)) / omega
+let balance_ff = abs($sp_ground - sn_ground_ff)
+echo "sp_ground_ff = $sp_ground"
+echo "sn_ground_ff = $&sn_ground_ff"
+echo "balance_ff = $&balance_ff"
 .endc
 
 .end

@@ -3,17 +3,21 @@
 * ------------------------------------------------------------------------------
 
 * ------------------------------------------------------------------------------
-* One trimmed bank: 1700 fF fixed plus 15 units of 40 fF
+* One trimmed bank: 1740 fF fixed plus 15 units of 40 fF
 * ------------------------------------------------------------------------------
 
-.subckt khalba_cc_bank vdd vss drive sense trim3 trim2 trim1 trim0 trim3_b trim2_b trim1_b trim0_b
+* An open bit's bottom plate is clamped to the clamp port. Cc_a and Cc_b clamp
+* to vss, so sp and sn carry the same off units to ground. Cd clamps to its
+* own top plate, so its off units hold no charge and add nothing to sn.
+.subckt khalba_cc_bank vdd vss drive sense clamp trim3 trim2 trim1 trim0 trim3_b trim2_b trim1_b trim0_b
 
 * fixed part
-* four 425 fF plates, 14.43 um a side, so the MIM edge term spreads only -12/+13 % over corners
-xcf0 sense drive sky130_fd_pr__cap_mim_m3_1 w=14.43 l=14.43
-xcf1 sense drive sky130_fd_pr__cap_mim_m3_1 w=14.43 l=14.43
-xcf2 sense drive sky130_fd_pr__cap_mim_m3_1 w=14.43 l=14.43
-xcf3 sense drive sky130_fd_pr__cap_mim_m3_1 w=14.43 l=14.43
+* four 435 fF plates, 14.59 um a side, so the MIM edge term spreads only -12/+13 %
+* over corners; the size centres the trim range between ss_cold and ff_hot
+xcf0 sense drive sky130_fd_pr__cap_mim_m3_1 w=14.59 l=14.59
+xcf1 sense drive sky130_fd_pr__cap_mim_m3_1 w=14.59 l=14.59
+xcf2 sense drive sky130_fd_pr__cap_mim_m3_1 w=14.59 l=14.59
+xcf3 sense drive sky130_fd_pr__cap_mim_m3_1 w=14.59 l=14.59
 
 * trim units
 * 40 fF each (2 % of C0), 4.32 um a side; separate instances so each draws its own mismatch
@@ -34,23 +38,23 @@ xcu36 sense bottom3 sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
 xcu37 sense bottom3 sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
 
 * bottom-plate switches
-* T-gate per bit scaled with its weight, so every bit has the same RC (about 15 ps)
+* one 2 um T-gate per unit keeps the off switches' junctions on a Cd bottom
+* plate, which sit on sn, under 3 fF a unit; the RC is still under 0.5 ns
 * lvt pmos, because the T-gate passes vcm with only vdd/2 of gate drive
-xsn0 drive trim0 bottom0 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsp0 drive trim0_b bottom0 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsn1 drive trim1 bottom1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsp1 drive trim1_b bottom1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsn2 drive trim2 bottom2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsp2 drive trim2_b bottom2 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsn3 drive trim3 bottom3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsp3 drive trim3_b bottom3 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsn0 drive trim0   bottom0 vss sky130_fd_pr__nfet_01v8     w=2 l=0.15 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsp0 drive trim0_b bottom0 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsn1 drive trim1   bottom1 vss sky130_fd_pr__nfet_01v8     w=2 l=0.15 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsp1 drive trim1_b bottom1 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsn2 drive trim2   bottom2 vss sky130_fd_pr__nfet_01v8     w=2 l=0.15 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsp2 drive trim2_b bottom2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsn3 drive trim3   bottom3 vss sky130_fd_pr__nfet_01v8     w=2 l=0.15 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsp3 drive trim3_b bottom3 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * off-state clamps
-* an open bit's bottom plate is held at vss, so the unit loads the sense node instead of floating
-xcl0 bottom0 trim0_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcl1 bottom1 trim1_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcl2 bottom2 trim2_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcl3 bottom3 trim3_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcl0 bottom0 trim0_b clamp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcl1 bottom1 trim1_b clamp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcl2 bottom2 trim2_b clamp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcl3 bottom3 trim3_b clamp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * wire loads
 cw0 bottom0 vss 2f
@@ -78,14 +82,17 @@ xi3p trim3_b trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24
 
 * banks
 * bottom plates face the drivers, top plates the sense virtual grounds
-xcca vdd vss dn sp trim3 trim2 trim1 trim0 trim3_b trim2_b trim1_b trim0_b khalba_cc_bank
-xccb vdd vss dp sn trim3 trim2 trim1 trim0 trim3_b trim2_b trim1_b trim0_b khalba_cc_bank
-xccd vdd vss dn sn trim3 trim2 trim1 trim0 trim3_b trim2_b trim1_b trim0_b khalba_cc_bank
+xcca vdd vss dn sp vss trim3 trim2 trim1 trim0 trim3_b trim2_b trim1_b trim0_b khalba_cc_bank
+xccb vdd vss dp sn vss trim3 trim2 trim1 trim0 trim3_b trim2_b trim1_b trim0_b khalba_cc_bank
+xccd vdd vss dn sn sn  trim3 trim2 trim1 trim0 trim3_b trim2_b trim1_b trim0_b khalba_cc_bank
 
 * balance for the off-chip pad and board
-* 1 pF on dn and sn matches the 1 pF that dp and sp carry outside
+* 1 pF on dn matches the 1 pF that dp carries outside
 xcbal_dn dn vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcbal_sn sn vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+* sn's balance is gate oxide, which moves 0.4 % over corners where a MIM plate
+* moves 12 %, because the pad it matches on sp does not move; sn sits at vcm,
+* far into inversion for an lvt gate
+xcbal_sn vss sn vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=13.12 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * wire loads
 cw_dp dp vss 60f
