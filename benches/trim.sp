@@ -6,7 +6,6 @@ KHALBA bridge trim, feedthrough at 1.25 fc over codes 0 to 15
 .param fs     = 8e6
 .param code   = 8
 .param motion = 1
-.param probe_sp = 1
 .csparam c0_farad = 2e-12
 .csparam rm_ohm   = 5e3
 
@@ -59,20 +58,32 @@ cpad_dp dp 0 1p
 cpad_sp sp 0 1p
 
 * ------------------------------------------------------------------------------
-* Ground capacitance probe
+* Ground capacitance probes
 * ------------------------------------------------------------------------------
 
-* A second bridge with its own pad on sp. Every other terminal is held at
-* mid-rail, and the current that reaches vss and vdd is sp's or sn's
-* capacitance to ground.
-vprobe_vdd vdd probe_vdd 0
-vprobe_vss probe_vss 0 0
-vprobe_dp probe_dp 0 {vdd/2}
-vprobe_dn probe_dn 0 {vdd/2}
-vprobe_sp probe_sp 0 dc {vdd/2} ac {probe_sp}
-vprobe_sn probe_sn 0 dc {vdd/2} ac {1 - probe_sp}
-cprobe_pad probe_sp probe_vss 1p
-xprobe probe_vdd probe_vss probe_dp probe_dn probe_sp probe_sn trim3 trim2 trim1 trim0 khalba_cc_array
+* Two more bridges on the same trim code, every terminal held at mid-rail.
+* The first drives sp, with its pad, the second sn, and the current that
+* reaches vss and vdd is that pin's capacitance to ground. They share only
+* the supply and trim sources with the bench above, so one AC run serves all.
+vprobe_sp_vdd vdd probe_sp_vdd 0
+vprobe_sp_vss probe_sp_vss 0 0
+vprobe_sp_dp probe_sp_dp 0 {vdd/2}
+vprobe_sp_dn probe_sp_dn 0 {vdd/2}
+vprobe_sp_sp probe_sp_sp 0 dc {vdd/2} ac 1
+vprobe_sp_sn probe_sp_sn 0 dc {vdd/2} ac 0
+cprobe_sp_pad probe_sp_sp probe_sp_vss 1p
+xprobe_sp probe_sp_vdd probe_sp_vss probe_sp_dp probe_sp_dn probe_sp_sp probe_sp_sn
++ trim3 trim2 trim1 trim0 khalba_cc_array
+
+vprobe_sn_vdd vdd probe_sn_vdd 0
+vprobe_sn_vss probe_sn_vss 0 0
+vprobe_sn_dp probe_sn_dp 0 {vdd/2}
+vprobe_sn_dn probe_sn_dn 0 {vdd/2}
+vprobe_sn_sp probe_sn_sp 0 dc {vdd/2} ac 0
+vprobe_sn_sn probe_sn_sn 0 dc {vdd/2} ac 1
+cprobe_sn_pad probe_sn_sp probe_sn_vss 1p
+xprobe_sn probe_sn_vdd probe_sn_vss probe_sn_dp probe_sn_dn probe_sn_sp probe_sn_sn
++ trim3 trim2 trim1 trim0 khalba_cc_array
 
 .control
 set num_threads=1
@@ -117,19 +128,10 @@ echo "range_low_pct = $&range_low_pct"
 echo "range_high_pct = $&range_high_pct"
 
 * sp and sn to ground at the nearest code, sp with its pad
-destroy
-alterparam probe_sp = 1
-reset
-ac lin 1 2.5meg 2.5meg
-let sp_ground_ff = 1e15 * imag(i(vprobe_vss) - i(vprobe_vdd)) / omega
-set sp_ground = "$&sp_ground_ff"
-destroy
-alterparam probe_sp = 0
-reset
-ac lin 1 2.5meg 2.5meg
-let sn_ground_ff = 1e15 * imag(i(vprobe_vss) - i(vprobe_vdd)) / omega
-let balance_ff = abs($sp_ground - sn_ground_ff)
-echo "sp_ground_ff = $sp_ground"
+let sp_ground_ff = 1e15 * imag(i(vprobe_sp_vss) - i(vprobe_sp_vdd)) / omega
+let sn_ground_ff = 1e15 * imag(i(vprobe_sn_vss) - i(vprobe_sn_vdd)) / omega
+let balance_ff = abs(sp_ground_ff - sn_ground_ff)
+echo "sp_ground_ff = $&sp_ground_ff"
 echo "sn_ground_ff = $&sn_ground_ff"
 echo "balance_ff = $&balance_ff"
 .endc
