@@ -38,29 +38,23 @@ xcu36 sense bottom3 sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
 xcu37 sense bottom3 sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
 
 * bottom-plate switches
-* one 2 um T-gate per unit keeps the off switches' junctions on a Cd bottom
-* plate, which sit on sn, under 3 fF a unit; the RC is still under 0.5 ns
+* T-gate per bit scaled with its weight, 2 um a unit, which keeps the off
+* switches' junctions on a Cd bottom plate, which sit on sn, under 3 fF a unit
 * lvt pmos, because the T-gate passes vcm with only vdd/2 of gate drive
-xsn0 drive trim0   bottom0 vss sky130_fd_pr__nfet_01v8     w=2 l=0.15 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsp0 drive trim0_b bottom0 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsn1 drive trim1   bottom1 vss sky130_fd_pr__nfet_01v8     w=2 l=0.15 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsp1 drive trim1_b bottom1 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsn2 drive trim2   bottom2 vss sky130_fd_pr__nfet_01v8     w=2 l=0.15 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsp2 drive trim2_b bottom2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsn3 drive trim3   bottom3 vss sky130_fd_pr__nfet_01v8     w=2 l=0.15 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsp3 drive trim3_b bottom3 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsn0 drive trim0   bottom0 vss sky130_fd_pr__nfet_01v8     w=2  l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
+xsp0 drive trim0_b bottom0 vdd sky130_fd_pr__pfet_01v8_lvt w=2  l=0.35 ad=0.58 as=0.58 pd=4.58  ps=4.58
+xsn1 drive trim1   bottom1 vss sky130_fd_pr__nfet_01v8     w=4  l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58
+xsp1 drive trim1_b bottom1 vdd sky130_fd_pr__pfet_01v8_lvt w=4  l=0.35 ad=1.16 as=1.16 pd=8.58  ps=8.58
+xsn2 drive trim2   bottom2 vss sky130_fd_pr__nfet_01v8     w=8  l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsp2 drive trim2_b bottom2 vdd sky130_fd_pr__pfet_01v8_lvt w=8  l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsn3 drive trim3   bottom3 vss sky130_fd_pr__nfet_01v8     w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xsp3 drive trim3_b bottom3 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * off-state clamps
 xcl0 bottom0 trim0_b clamp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xcl1 bottom1 trim1_b clamp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xcl2 bottom2 trim2_b clamp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xcl3 bottom3 trim3_b clamp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* wire loads
-cw0 bottom0 vss 2f
-cw1 bottom1 vss 3f
-cw2 bottom2 vss 5f
-cw3 bottom3 vss 9f
 
 .ends
 
@@ -93,15 +87,5 @@ xcbal_dn dn vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 * moves 12 %, because the pad it matches on sp does not move; sn sits at vcm,
 * far into inversion for an lvt gate
 xcbal_sn vss sn vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=13.12 ad=2.9 as=2.9 pd=20.58 ps=20.58
-
-* wire loads
-cw_dp dp vss 60f
-cw_dn dn vss 60f
-cw_sp sp vss 60f
-cw_sn sn vss 60f
-cw_t0 trim0_b vss 5f
-cw_t1 trim1_b vss 5f
-cw_t2 trim2_b vss 5f
-cw_t3 trim3_b vss 5f
 
 .ends
