@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------------------
 
 * ------------------------------------------------------------------------------
-* One trimmed bank: 1740 fF fixed plus 15 units of 40 fF
+* One trimmed bank: 1650 fF fixed plus 15 units of 40 fF
 * ------------------------------------------------------------------------------
 
 * An open bit's bottom plate is clamped to the clamp port. Cc_a and Cc_b clamp
@@ -12,12 +12,13 @@
 .subckt khalba_cc_bank vdd vss drive sense clamp trim3 trim2 trim1 trim0 trim3_b trim2_b trim1_b trim0_b
 
 * fixed part
-* four 435 fF plates, 14.59 um a side, so the MIM edge term spreads only -12/+13 %
-* over corners; the size centres the trim range between ss_cold and ff_hot
-xcf0 sense drive sky130_fd_pr__cap_mim_m3_1 w=14.59 l=14.59
-xcf1 sense drive sky130_fd_pr__cap_mim_m3_1 w=14.59 l=14.59
-xcf2 sense drive sky130_fd_pr__cap_mim_m3_1 w=14.59 l=14.59
-xcf3 sense drive sky130_fd_pr__cap_mim_m3_1 w=14.59 l=14.59
+* four 414 fF plates, 14.25 um a side, so the MIM edge term spreads only -12/+13 %
+* over corners; the size centres the trim range between ss_cold and ff_hot with
+* the drawn dn-to-sp coupling (about 87 fF) counted
+xcf0 sense drive sky130_fd_pr__cap_mim_m3_1 w=14.25 l=14.25
+xcf1 sense drive sky130_fd_pr__cap_mim_m3_1 w=14.25 l=14.25
+xcf2 sense drive sky130_fd_pr__cap_mim_m3_1 w=14.25 l=14.25
+xcf3 sense drive sky130_fd_pr__cap_mim_m3_1 w=14.25 l=14.25
 
 * trim units
 * 40 fF each (2 % of C0), 4.32 um a side; separate instances so each draws its own mismatch
@@ -85,7 +86,8 @@ xccd vdd vss dn sn sn  trim3 trim2 trim1 trim0 trim3_b trim2_b trim1_b trim0_b k
 xcbal_dn dn vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 * sn's balance is gate oxide, which moves 0.4 % over corners where a MIM plate
 * moves 12 %, because the pad it matches on sp does not move; sn sits at vcm,
-* far into inversion for an lvt gate
-xcbal_sn vss sn vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=13.12 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* far into inversion for an lvt gate; it is 0.86 pF because the drawn sn
+* wiring adds the rest
+xcbal_sn vss sn vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=11.55 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 .ends

@@ -37,7 +37,7 @@ proc draw_khalba_sense {} {
 
 set cc_pitch_y   6.4
 set cc_unit      4.32
-set cc_plate     14.59
+set cc_plate     14.25
 set cc_balance   22.21
 set cc_columns   {0.0 7.4 19.86 32.32 44.78 57.24 69.7 82.16 94.62 107.08 114.48}
 
@@ -60,8 +60,14 @@ set cc_plates {
 set cc_top    {A sp B sn D sn}
 set cc_drive  {A dn B dp D dn}
 set cc_clamp  {A vss B vss D sn}
-set cc_buses  {vss dn dp sn A0 A1 A2 A3 B0 B1 B2 B3 D0 D1 D2 D3}
-set cc_rails  {vss vdd sn trim0 trim0_b trim1 trim1_b trim2 trim2_b trim3 trim3_b}
+set cc_buses  {sn vss dn dp A0 A1 A2 A3 B0 B1 B2 B3 D0 D1 D2 D3}
+set cc_rails  {sn vss vdd trim0 trim0_b trim1 trim1_b trim2 trim2_b trim3 trim3_b}
+
+# A Cd bottom bus left open sits on sn, so the buses are spaced 1.2 um apart
+# to keep what they pick up from their neighbours small; the switches move
+# down with them
+set cc_bus_pitch 1.6
+set cc_shift     [expr {-($cc_bus_pitch - 0.8) * 15}]
 
 proc cc_box {x1 y1 x2 y2} {
     box {*}[lmap value [list $x1 $y1 $x2 $y2] {format %.3fum $value}]
@@ -85,11 +91,11 @@ proc cc_label {name layer x1 y1 x2 y2} {
 }
 
 proc cc_bus_y {net} {
-    return [expr {-4.0 - 0.8 * [lsearch $::cc_buses $net]}]
+    return [expr {-4.0 - $::cc_bus_pitch * [lsearch $::cc_buses $net]}]
 }
 
 proc cc_rail_y {net} {
-    return [expr {-37.0 - 0.8 * [lsearch $::cc_rails $net]}]
+    return [expr {-37.0 + $::cc_shift - 0.8 * [lsearch $::cc_rails $net]}]
 }
 
 # MIM cap with its origin at x y
@@ -161,9 +167,11 @@ proc cc_stripe {x y_from y_to} {
     cc_via via1 $x $y_to
 }
 
-# top plate to its met5 line: via4 above the centre for sp, below for sn
+# top plate to its met5 line; odd rows carry sn below and sp above, even rows
+# the other way, so neighbouring rows share one wide line
 proc cc_top_via {net x y {patch 1}} {
-    set sign [expr {$net eq "sp" ? 1 : -1}]
+    set row [expr {round($y / $::cc_pitch_y)}]
+    set sign [expr {($net eq "sp") == ($row % 2 == 1) ? 1 : -1}]
     set y_via [expr {$y + $sign * 1.51}]
     if {$patch} {
         set y1 [expr {$y + $sign * 0.9}]
@@ -175,7 +183,7 @@ proc cc_top_via {net x y {patch 1}} {
 
 proc draw_khalba_cc_array {} {
     global cc_pitch_y cc_unit cc_plate cc_balance cc_columns cc_units cc_plates
-    global cc_top cc_drive cc_clamp cc_buses cc_rails
+    global cc_top cc_drive cc_clamp cc_buses cc_rails cc_shift
 
     # a .mag left in the build folder by an earlier run is loaded by the
     # frame, so clear it before drawing
@@ -192,22 +200,28 @@ proc draw_khalba_cc_array {} {
     # Trim units
     # ------------------------------------------------------------------
 
-    set offsets {-2.0 -1.2 -0.4 0.4 1.2 2.0}
+    # Cd tracks sit at the column edges with a vss track inside them, because
+    # an open Cd bottom plate is on sn and picks up whatever its neighbour
+    # carries
     foreach column {0 1 2 3 4} x [lrange $unit_x 0 end] {
-        set nets [lsort -unique [lindex $cc_units $column]]
+        set order [expr {$column == 2 ? {D0 vss A0 B0 A1 B1 vss D1} : {D2 vss A2 B2 A3 B3 vss D3}}]
         for {set row 0} {$row < 9} {incr row} {
             set net  [lindex $cc_units $column $row]
             set bank [string index $net 0]
             set y    [expr {($row + 1) * $cc_pitch_y}]
             cc_cap unit_${column}_${row} $cc_unit $x $y
             cc_top_via [dict get $cc_top $bank] $x $y
-            set track [expr {$x + [lindex $offsets [lsearch $nets $net]]}]
-            cc_finger $track [expr {$y - 2.45}]
+            set track [expr {$x - 2.8 + 0.8 * [lsearch $order $net]}]
+            cc_finger $track [expr {$y - $cc_unit / 2.0 - 0.45}]
             set highest($net,$column) $y
-            set where($net,$column) $track
         }
-        foreach net $nets {
-            cc_track $net $where($net,$column) [expr {$highest($net,$column) - 2.45}]
+        foreach net $order i {0 1 2 3 4 5 6 7} {
+            set track [expr {$x - 2.8 + 0.8 * $i}]
+            if {$net eq "vss"} {
+                cc_track vss $track [expr {9 * $cc_pitch_y}]
+            } else {
+                cc_track $net $track [expr {$highest($net,$column) - $cc_unit / 2.0 - 0.45}]
+            }
         }
     }
 
@@ -224,8 +238,8 @@ proc draw_khalba_cc_array {} {
             cc_top_via [dict get $cc_top $bank] $x $y 0
             set net [dict get $cc_drive $bank]
             set track [expr {$net eq "dn" ? $x - 2.0 : $x + 2.0}]
-            cc_finger $track [expr {$y - 7.75}]
-            set top($net,$column) [expr {$y - 7.75}]
+            cc_finger $track [expr {$y - $cc_plate / 2.0 - 0.45}]
+            set top($net,$column) [expr {$y - $cc_plate / 2.0 - 0.45}]
         }
         foreach net {dn dp} {
             if {[info exists top($net,$column)]} {
@@ -271,8 +285,16 @@ proc draw_khalba_cc_array {} {
     # sp lines tie on the left, sn lines on the right
     for {set row 1} {$row <= 9} {incr row} {
         set y [expr {$row * $cc_pitch_y}]
-        cc_rect metal5 -9.6 [expr {$y + 0.8}] 118.4 [expr {$y + 2.4}]
-        cc_rect metal5 -6.4 [expr {$y - 2.4}] 121.6 [expr {$y - 0.8}]
+        set below [expr {$row % 2 ? "sn" : "sp"}]
+        set above [expr {$row % 2 ? "sp" : "sn"}]
+        set y_top [expr {$row == 9 ? $y + 2.4 : $y + $cc_pitch_y - 0.8}]
+        foreach net [list $below $above] y1 [list [expr {$y - 2.4}] [expr {$y + 0.8}]] y2 [list [expr {$y - 0.8}] $y_top] {
+            if {$net eq "sp"} {
+                cc_rect metal5 -9.6 $y1 118.4 $y2
+            } else {
+                cc_rect metal5 -6.4 $y1 121.6 $y2
+            }
+        }
     }
     cc_rect metal5 -9.6 [expr {$cc_pitch_y + 0.8}] -8.0 [expr {9 * $cc_pitch_y + 2.4}]
     cc_rect metal5 120.0 [expr {[cc_bus_y sn] - 1.0}] 121.6 [expr {9 * $cc_pitch_y - 0.8}]
@@ -293,9 +315,9 @@ proc draw_khalba_cc_array {} {
     # Switches: T-gate, clamp, straps and risers per bank and bit
     # ------------------------------------------------------------------
 
-    set y_drive  -17.4
-    set y_bottom -18.2
-    set y_top    -19.0
+    set y_drive  [expr {-17.4 + $cc_shift}]
+    set y_bottom [expr {-18.2 + $cc_shift}]
+    set y_top    [expr {-19.0 + $cc_shift}]
     set group 0
     foreach bank {A B D} {
         foreach bit {0 1 2 3} {
@@ -348,7 +370,7 @@ proc draw_khalba_cc_array {} {
     # Trim inverters
     # ------------------------------------------------------------------
 
-    set y_inverter -48.5
+    set y_inverter [expr {-48.5 + $cc_shift}]
     foreach bit {0 1 2 3} {
         set xi [expr {-8.0 - 6.5 * $bit}]
         set xq [expr {$xi + 3.0}]
@@ -372,21 +394,23 @@ proc draw_khalba_cc_array {} {
     # ------------------------------------------------------------------
 
     # gate oxide from sn to vss, source, drain and ring tied together
+    set length 11.55
+    set half [expr {$length / 2.0}]
     set xb 118.0
     set yb [expr {$y_top - 5.155}]
-    cc_fet sky130_fd_pr__nfet_01v8_lvt balance_sn "w 10 l 13.12 nf 1 topc 0 botc 1" 14.55 11.26 $xb $yb
+    cc_fet sky130_fd_pr__nfet_01v8_lvt balance_sn "w 10 l $length nf 1 topc 0 botc 1" [expr {$length + 1.43}] 11.26 $xb $yb
     foreach side {-1 1} {
-        set x1 [expr {$xb + $side * 6.59}]
-        set x2 [expr {$xb + $side * 7.42}]
+        set x1 [expr {$xb + $side * ($half + 0.03)}]
+        set x2 [expr {$xb + $side * ($half + 0.86)}]
         cc_rect metal1 [expr {min($x1, $x2)}] [expr {$yb - 0.2}] [expr {max($x1, $x2)}] [expr {$yb + 0.2}]
-        cc_via mcon [expr {$xb + $side * 7.275}] $yb
+        cc_via mcon [expr {$xb + $side * ($half + 0.715)}] $yb
     }
     cc_drop sn $xb [expr {$yb - 5.005}]
     cc_ring_tie vss [expr {$xb - 3.0}] [expr {$yb - 5.715}]
 
     # MIM from dn to vss, top plate up to the dn bus on met4
     set xm 145.0
-    set ym -22.0
+    set ym [expr {-22.0 + $cc_shift}]
     cc_cap balance_dn $cc_balance $xm $ym
     cc_rect metal4 139.8 [expr {$ym}] 140.2 [expr {[cc_bus_y dn] + 0.2}]
     cc_via via3 140.0 [cc_bus_y dn]
