@@ -35,7 +35,7 @@ vdb dac_db 0 0
 * ------------------------------------------------------------------------------
 
 xbias vdd 0 ibias vbp vcm khalba_bias
-xdriver vdd 0 ibias vbp vcm inp inn sump sumn dp dn khalba_driver
+xdriver vdd 0 ibias vbp vcm inp inn sump sumn sump sumn cmfb cmfb dp dn khalba_driver
 xdac vdd 0 ibias vbp dac_d dac_db sump sumn khalba_dac
 xbridge vdd 0 dp dn sp sn trim3 trim2 trim1 trim0 khalba_cc_array
 
@@ -43,7 +43,7 @@ xbridge vdd 0 dp dn sp sn trim3 trim2 trim1 trim0 khalba_cc_array
 vsense_p sp sp_in 0
 vsense_n sn sn_in 0
 xsense vdd 0 ibias vbp vcm test_en sp_in sn_in sense_p sense_n khalba_sense
-xcomparator vdd 0 clkc sense_p sense_n comp comp_b khalba_comparator
+xcomparator vdd 0 clkc sense_p sense_n vcm vcm comp comp_b khalba_comparator
 
 * ------------------------------------------------------------------------------
 * Off-chip resonator and pads
@@ -56,6 +56,34 @@ cm mems2 sp 17.7f
 c0 dp sp 2p
 cpad_dp dp 0 1p
 cpad_sp sp 0 1p
+
+* ------------------------------------------------------------------------------
+* Ground capacitance probes
+* ------------------------------------------------------------------------------
+
+* Two more bridges on the same trim code, every terminal held at mid-rail.
+* The first drives sp, with its pad, the second sn, and the current that
+* reaches vss and vdd is that pin's capacitance to ground. They share only
+* the supply and trim sources with the bench above, so one AC run serves all.
+vprobe_sp_vdd vdd probe_sp_vdd 0
+vprobe_sp_vss probe_sp_vss 0 0
+vprobe_sp_dp probe_sp_dp 0 {vdd/2}
+vprobe_sp_dn probe_sp_dn 0 {vdd/2}
+vprobe_sp_sp probe_sp_sp 0 dc {vdd/2} ac 1
+vprobe_sp_sn probe_sp_sn 0 dc {vdd/2} ac 0
+cprobe_sp_pad probe_sp_sp probe_sp_vss 1p
+xprobe_sp probe_sp_vdd probe_sp_vss probe_sp_dp probe_sp_dn probe_sp_sp probe_sp_sn
++ trim3 trim2 trim1 trim0 khalba_cc_array
+
+vprobe_sn_vdd vdd probe_sn_vdd 0
+vprobe_sn_vss probe_sn_vss 0 0
+vprobe_sn_dp probe_sn_dp 0 {vdd/2}
+vprobe_sn_dn probe_sn_dn 0 {vdd/2}
+vprobe_sn_sp probe_sn_sp 0 dc {vdd/2} ac 0
+vprobe_sn_sn probe_sn_sn 0 dc {vdd/2} ac 1
+cprobe_sn_pad probe_sn_sp probe_sn_vss 1p
+xprobe_sn probe_sn_vdd probe_sn_vss probe_sn_dp probe_sn_dn probe_sn_sp probe_sn_sn
++ trim3 trim2 trim1 trim0 khalba_cc_array
 
 .control
 set num_threads=1
@@ -92,6 +120,20 @@ let residual_pct = residual[best]
 echo "code = $&best"
 echo "residual_pct = $&residual_pct"
 echo "feedthrough_db = $&feedthrough_db"
+
+* range of C0 left before the code reaches 0 or 15
+let range_low_pct = residual[0]
+let range_high_pct = -residual[15]
+echo "range_low_pct = $&range_low_pct"
+echo "range_high_pct = $&range_high_pct"
+
+* sp and sn to ground at the nearest code, sp with its pad
+let sp_ground_ff = 1e15 * imag(i(vprobe_sp_vss) - i(vprobe_sp_vdd)) / omega
+let sn_ground_ff = 1e15 * imag(i(vprobe_sn_vss) - i(vprobe_sn_vdd)) / omega
+let balance_ff = abs(sp_ground_ff - sn_ground_ff)
+echo "sp_ground_ff = $&sp_ground_ff"
+echo "sn_ground_ff = $&sn_ground_ff"
+echo "balance_ff = $&balance_ff"
 .endc
 
 .end

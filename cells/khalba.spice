@@ -8,7 +8,8 @@
 xbias vdd vss ibias vbp vcm khalba_bias
 
 * drive side
-xdriver vdd vss ibias vbp vcm inp inn sump sumn dp dn khalba_driver
+* the driver's loop-break ports are joined here
+xdriver vdd vss ibias vbp vcm inp inn sump sumn sump sumn cmfb cmfb dp dn khalba_driver
 xdac vdd vss ibias vbp dac_d dac_db sump sumn khalba_dac
 
 * cancellation bridge

@@ -3,17 +3,22 @@
 * ------------------------------------------------------------------------------
 
 * ------------------------------------------------------------------------------
-* One trimmed bank: 1700 fF fixed plus 15 units of 40 fF
+* One trimmed bank: 1650 fF fixed plus 15 units of 40 fF
 * ------------------------------------------------------------------------------
 
-.subckt khalba_cc_bank vdd vss drive sense trim3 trim2 trim1 trim0 trim3_b trim2_b trim1_b trim0_b
+* An open bit's bottom plate is clamped to the clamp port. Cc_a and Cc_b clamp
+* to vss, so sp and sn carry the same off units to ground. Cd clamps to its
+* own top plate, so its off units hold no charge and add nothing to sn.
+.subckt khalba_cc_bank vdd vss drive sense clamp trim3 trim2 trim1 trim0 trim3_b trim2_b trim1_b trim0_b
 
 * fixed part
-* four 425 fF plates, 14.43 um a side, so the MIM edge term spreads only -12/+13 % over corners
-xcf0 sense drive sky130_fd_pr__cap_mim_m3_1 w=14.43 l=14.43
-xcf1 sense drive sky130_fd_pr__cap_mim_m3_1 w=14.43 l=14.43
-xcf2 sense drive sky130_fd_pr__cap_mim_m3_1 w=14.43 l=14.43
-xcf3 sense drive sky130_fd_pr__cap_mim_m3_1 w=14.43 l=14.43
+* four 414 fF plates, 14.25 um a side, so the MIM edge term spreads only -12/+13 %
+* over corners; the size centres the trim range between ss_cold and ff_hot with
+* the drawn dn-to-sp coupling (about 87 fF) counted
+xcf0 sense drive sky130_fd_pr__cap_mim_m3_1 w=14.25 l=14.25
+xcf1 sense drive sky130_fd_pr__cap_mim_m3_1 w=14.25 l=14.25
+xcf2 sense drive sky130_fd_pr__cap_mim_m3_1 w=14.25 l=14.25
+xcf3 sense drive sky130_fd_pr__cap_mim_m3_1 w=14.25 l=14.25
 
 * trim units
 * 40 fF each (2 % of C0), 4.32 um a side; separate instances so each draws its own mismatch
@@ -34,29 +39,23 @@ xcu36 sense bottom3 sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
 xcu37 sense bottom3 sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
 
 * bottom-plate switches
-* T-gate per bit scaled with its weight, so every bit has the same RC (about 15 ps)
+* T-gate per bit scaled with its weight, 2 um a unit, which keeps the off
+* switches' junctions on a Cd bottom plate, which sit on sn, under 3 fF a unit
 * lvt pmos, because the T-gate passes vcm with only vdd/2 of gate drive
-xsn0 drive trim0 bottom0 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsp0 drive trim0_b bottom0 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsn1 drive trim1 bottom1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsp1 drive trim1_b bottom1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsn2 drive trim2 bottom2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsp2 drive trim2_b bottom2 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsn3 drive trim3 bottom3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsp3 drive trim3_b bottom3 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsn0 drive trim0   bottom0 vss sky130_fd_pr__nfet_01v8     w=2  l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
+xsp0 drive trim0_b bottom0 vdd sky130_fd_pr__pfet_01v8_lvt w=2  l=0.35 ad=0.58 as=0.58 pd=4.58  ps=4.58
+xsn1 drive trim1   bottom1 vss sky130_fd_pr__nfet_01v8     w=4  l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58
+xsp1 drive trim1_b bottom1 vdd sky130_fd_pr__pfet_01v8_lvt w=4  l=0.35 ad=1.16 as=1.16 pd=8.58  ps=8.58
+xsn2 drive trim2   bottom2 vss sky130_fd_pr__nfet_01v8     w=8  l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsp2 drive trim2_b bottom2 vdd sky130_fd_pr__pfet_01v8_lvt w=8  l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsn3 drive trim3   bottom3 vss sky130_fd_pr__nfet_01v8     w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xsp3 drive trim3_b bottom3 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * off-state clamps
-* an open bit's bottom plate is held at vss, so the unit loads the sense node instead of floating
-xcl0 bottom0 trim0_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcl1 bottom1 trim1_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcl2 bottom2 trim2_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcl3 bottom3 trim3_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* wire loads
-cw0 bottom0 vss 2f
-cw1 bottom1 vss 3f
-cw2 bottom2 vss 5f
-cw3 bottom3 vss 9f
+xcl0 bottom0 trim0_b clamp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcl1 bottom1 trim1_b clamp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcl2 bottom2 trim2_b clamp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcl3 bottom3 trim3_b clamp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 .ends
 
@@ -78,23 +77,17 @@ xi3p trim3_b trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24
 
 * banks
 * bottom plates face the drivers, top plates the sense virtual grounds
-xcca vdd vss dn sp trim3 trim2 trim1 trim0 trim3_b trim2_b trim1_b trim0_b khalba_cc_bank
-xccb vdd vss dp sn trim3 trim2 trim1 trim0 trim3_b trim2_b trim1_b trim0_b khalba_cc_bank
-xccd vdd vss dn sn trim3 trim2 trim1 trim0 trim3_b trim2_b trim1_b trim0_b khalba_cc_bank
+xcca vdd vss dn sp vss trim3 trim2 trim1 trim0 trim3_b trim2_b trim1_b trim0_b khalba_cc_bank
+xccb vdd vss dp sn vss trim3 trim2 trim1 trim0 trim3_b trim2_b trim1_b trim0_b khalba_cc_bank
+xccd vdd vss dn sn sn  trim3 trim2 trim1 trim0 trim3_b trim2_b trim1_b trim0_b khalba_cc_bank
 
 * balance for the off-chip pad and board
-* 1 pF on dn and sn matches the 1 pF that dp and sp carry outside
+* 1 pF on dn matches the 1 pF that dp carries outside
 xcbal_dn dn vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcbal_sn sn vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-
-* wire loads
-cw_dp dp vss 60f
-cw_dn dn vss 60f
-cw_sp sp vss 60f
-cw_sn sn vss 60f
-cw_t0 trim0_b vss 5f
-cw_t1 trim1_b vss 5f
-cw_t2 trim2_b vss 5f
-cw_t3 trim3_b vss 5f
+* sn's balance is gate oxide, which moves 0.4 % over corners where a MIM plate
+* moves 12 %, because the pad it matches on sp does not move; sn sits at vcm,
+* far into inversion for an lvt gate; it is 0.86 pF because the drawn sn
+* wiring adds the rest
+xcbal_sn vss sn vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=11.55 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 .ends

@@ -113,7 +113,65 @@ the schematic unless a note names another run.
     real next stages. The margins moved by at most 14 degrees and still meet
     their rows.
 
-2. Open items
+3. Repairs after the review of the first cut
+--------------------------------------------
+
+Each failure met while the first cut's review findings were repaired is
+listed with its cause and fix. Figures are from ``signoff sim
+signoff/khalba.toml BENCH --corner CORNER`` on the schematic unless a note
+names another run.
+
+16. **Correlator sign from an unequal window.** From the LFSR seed the
+    64-clock window held 3 rising and 4 falling DAC edges, so a comparator
+    stuck at either level summed -1 or +1 and gave a sign. The correlator now
+    stops the LFSR after eight edges, which alternate in direction, gives no
+    decision (valid low) for a sum inside +/-4, and restarts from the seed on
+    each entry into test mode. The first testmode run with it at ss_cold
+    (three samples) shows what the old window hid: one part summed exactly 0
+    and got no decision, and the direction-free bias read 106 to 125 mV.
+
+17. **DAC edge inside the comparator's decision.** In the ss_cold modulator
+    run the retimed DAC edge reached d 0.87 ns after clk, while the
+    comparator's clock rose at 0.67 ns and a 2 mV decision took 2.9 ns. The
+    sense output moved by several mV during the decision, and one decision
+    in 199 went against a sense output of -6.2 mV. Six dlygate4sd3_1 cells
+    after the test mux added only 1.86 ns at ss_cold (decision_lead
+    -0.79 ns in the retime bench), so ten are used, which put d at 3.91 ns
+    and the lead at +0.19 ns at ss_cold.
+
+18. **Comparator input range.** The standard-Vt 4/4 pair slowed from 2.9 ns
+    at 0.88 V of input common mode to 59 ns at 0.60 V at ss_cold. The pair is
+    now nfet_01v8_lvt of the same size; a 1 mV decision takes 2.85 ns at
+    ss_cold, 2.49 ns at tt and 2.39 ns at ff_hot (comparator bench).
+
+19. **No DC control.** The resonator blocks DC, so a quantizer offset could
+    hold the bit constant from rest. A DC loop (khalba_dc_loop) now
+    low-passes the DAC switch drive through a 600/750 kohm cross divider and
+    3 pF, and feeds the comparator's auxiliary pair (W/L 1/8 against the main
+    pair's 4/4). Its gain is 0.084, 0.089 and 0.097 V/V at ss_cold, tt and
+    ff_hot, so a constant bit moves the threshold by about 18 mV. It is
+    shorted out while test_en is high, because the PRBS's own low-frequency
+    content would otherwise move the threshold with the edge direction.
+
+20. **DC loop too fast.** The first DC loop had a 0.7 us time constant and
+    a 21 mV range. Its threshold wandered with the last few bits, and the
+    ss_cold modulator run counted three decisions against sense outputs of
+    -5.7 to -8.8 mV at clocks with no DAC edge. The time constant is now
+    2 us. The wrong-decision count also allows for the loop's intended
+    threshold shift, bounded by the aux_gain row (0.12 V/V times the
+    auxiliary input at each decision), because the comparator's decision
+    variable is the sense output plus that shift.
+
+21. **Retime bench and the DC loop.** With the DC loop's outputs on the
+    comparator, the retime bench's fixed pattern moved the threshold by its
+    own mean and turned its 2 mV decisions over. The bench now keeps the DC
+    loop as the load of d and db and holds the auxiliary pair at mid-rail.
+
+22. **Long-run tone read off its bin.** The modulator deck echoed the tone
+    frequency with six digits, and the SQNR measurement refused
+    2.01172 MHz as off the bin of 2011718.75 Hz. The deck sets numdgt to 12.
+
+4. Open items
 -------------
 
 The items below are known and stay open after the first cut. Each one is

@@ -10,6 +10,10 @@ and mode changes, and budgets. A second reading of the architecture added cases 
 R3. Every finding below has a failing case worked by hand or in a behavioural
 loop model, and the test or run that covers it. No limit was eased.
 
+The first cut on transistors was then reviewed in the same way, from its
+netlists, benches and sign-off logs and from runs made for the review. Its
+findings RV1 to RV9 are in section 3.
+
 2. Findings
 -----------
 
@@ -25,13 +29,15 @@ The findings and their dispositions are listed in the following table.
      - Fix, or reason for none
      - Covered by
    * - DR1
-     - A second-order band-pass single-bit loop at OSR 64 and -6 dBFS reaches
-       44.8 dB in linear theory and 40 to 43 dB in simulation, below the 45 dB
-       SQNR limit and far below the 49 dB stretch.
-     - blocks sqnr
-     - None inside the specified loop. The row stays binding and pending, and
-       the fourth-order loop is the path to it.
-     - model bench, row sqnr (not built yet, pending)
+     - Withdrawn. The first reading, 40 to 43 dB for a second-order
+       band-pass single-bit loop at OSR 64 and -6 dBFS, came from a Hann
+       window on a tone between FFT bins, whose leakage reads as a ceiling
+       near 45 dB. With the tone on a bin the ideal loop gives 45.7 to
+       50.6 dB and this loop's NRZ form 45.8 dB at fc + 10 kHz.
+     - none
+     - The 45 dB row is within the loop's reach, with little margin, and is
+       designed for. Every SQNR is read with the tone on a bin (RV6).
+     - model bench, row sqnr (pending); make long on transistors
    * - DR2
      - A test-mode PRBS that changes every clock drives fc with white energy.
        After 300 clocks the motional response reaches about 1 V at the sense
@@ -144,3 +150,103 @@ The findings and their dispositions are listed in the following table.
      - above is asserted for Cc above C0, which is a negative sum. The
        transistor bench checks the pin for both parts.
      - testmode bench (right_signs from the pin); logic bench (pending)
+
+3. Review of the first cut
+--------------------------
+
+The findings on the first cut and their dispositions are listed in the
+following table. Figures of the fixes are in the design notes, section 3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - RV1
+     - From the LFSR seed the 64-clock window held 3 rising and 4 falling DAC
+       edges, so a comparator held high summed -1 and gave above = 1. At
+       ss_cold one sample's right sign was exactly that sum.
+     - blocks testmode_sign
+     - The correlator stops after eight edges, which alternate in direction,
+       so rising and falling edges are equal and a stuck comparator sums to
+       zero. A sum inside a margin of four gives no decision (valid low).
+       The LFSR restarts from its seed on each entry into test mode.
+     - testmode bench prints each part's sum and edge count; row
+       testmode_share; stuck-comparator case of the logic bench (pending)
+   * - RV2
+     - At ss_cold the first test-mode sample after a DAC edge carried about
+       +110 to +125 mV whatever the edge direction, and the sense output
+       held 24% of a DAC swap one clock later with the motional arm open.
+     - blocks testmode_sign, costs SQNR
+     - The path is isolated by the bridge_balance bench. sp and sn are
+       balanced to ground at every code and corner, and the driver's
+       common-mode kick is cut (RV3).
+     - testmode bench prints bias_mv; sense_loop row sense_residue (5% at
+       every corner); trim bench prints balance_ff
+   * - RV3
+     - The driver was one gain stage with 30 dB of loop gain. Each DAC edge
+       swung the summing nodes by about 0.3 V, steering the input pair
+       fully, and the 1% settling took 60.3 ns at ss_cold, read on dp - dn,
+       which hid the common-mode kick.
+     - departs from the specification, costs SQNR
+     - A two-stage driver whose class-AB output stage supplies the peak
+       current, with its common mode held during edges.
+     - driver_loop prints loop gain, summing-node peak, common-mode kick and
+       single-ended settling; row driver_settle (60 ns)
+   * - RV4
+     - The resonator blocks DC, so nothing acted on the bitstream's DC. From
+       rest at -40 dBFS at the band edge a 6 mV quantizer offset held the bit
+       constant for hundreds of clocks.
+     - blocks weak inputs
+     - A DC loop low-passes the DAC drive (about 2 us) into a small
+       auxiliary pair of the comparator, so a constant bit moves the
+       threshold against itself by up to about 18 mV. Its corner is 25 times
+       below fc, and it is shorted out in test mode.
+     - offset_start bench, 6 mV of each sign on one comparator input device,
+       row offset_start_changes; modulator prints ones_share
+   * - RV5
+     - At ss_cold 2 to 3 of 198 decisions disagreed with a sense output over
+       5 mV. The DAC edge reached the sense output 0.9 ns after clk while
+       the comparator, clocked at 0.7 ns, was still integrating, and its
+       standard-Vt pair slowed sharply below 0.8 V of common mode.
+     - costs function and SQNR
+     - Ten kit delay cells put the DAC edge 4 to 5 ns after clk, behind the
+       decision, at a loop-delay cost of 3 to 4%. The comparator's input
+       pair is lvt.
+     - modulator prints wrong_decisions (row, zero at every corner); retime
+       rows hold_margin and decision_lead
+   * - RV6
+     - DR1's ceiling came from a tone between bins. A 2048-clock run at tt
+       read about 10 dB under the behavioural loop over the same clocks.
+     - blocks sqnr
+     - Every SQNR is read with the tone on a bin. make long runs 2048 clocks
+       at tt before and after the repairs.
+     - make long (design notes, section 3); model bench row sqnr (pending)
+   * - RV7
+     - The trim bench picked code 15 in every ff_hot sample and 1 or 2 at
+       ss_cold, because the units move with the MIM corner and C0 does not.
+       The drawn bridge adds coupling that ff_hot could not absorb.
+     - costs feedthrough after extraction
+     - The drawn coupling is counted in the fixed part, which is centred so
+       the two cap corners keep equal range.
+     - trim bench prints the code and the range left at each end, on the
+       extracted bridge (row feedthrough)
+   * - RV8
+     - Sense stage 2.08 mV and comparator 1.28 mV of offset sigma against a
+       2 mV budget together; sense output common mode 55 mV high at ff_hot;
+       DAC halves 10.7% low at ss_cold and 7.7% high at ff_hot.
+     - costs margin
+     - A larger sense pair, more CMFB gain, a cascoded bias mirror.
+     - rows offset_sigma, sense_cm_error, dac_halves at every corner
+   * - RV9
+     - comparator, dac, retime and sense_offset had no rows, so sign-off
+       never ran them; sense_loop loaded the sense stage with a comparator
+       held in precharge.
+     - coverage
+     - Those benches have rows, and sense_loop has a clocked comparator.
+     - the rows of RV5 and RV8, and aux_gain
+
