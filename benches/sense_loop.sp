@@ -30,7 +30,9 @@ vtrim0 trim0 0 {vdd}
 * Sense amplifier
 * ------------------------------------------------------------------------------
 
-xsense vdd_sense 0 ibias vbp vcm test_en sp sn outp outn khalba_sense
+* fbp, fbn and the CMFB ports are joined as in the modulator
+xsense vdd_sense 0 ibias vcm test_en sp sn outp outn outp outn tail_control tail_control
++      khalba_sense
 
 * transimpedance stimulus
 iin 0 sp dc 0 ac 0
@@ -39,10 +41,9 @@ iin 0 sp dc 0 ac 0
 * Loop probes
 * ------------------------------------------------------------------------------
 
-* The same core and feedback network, opened between them.
-xcore     vdd 0 ibias_probe vbp_probe vcm_probe inp_probe inn_probe outp_probe outn_probe
-+         load_drive load_gate khalba_sense_core
-xfeedback vdd 0 test_probe sp_probe sn_probe inp_probe inn_probe fbp fbn khalba_sense_feedback
+* A second copy with both loops opened between the block's own ports.
+xsense_probe vdd 0 ibias_probe vcm_probe test_probe sp_probe sn_probe outp_probe outn_probe
++            fbp fbn tail_drive tail_gate khalba_sense
 
 * differential Tian probe
 vinject_p fbp outp_probe dc 0 ac 0
@@ -51,8 +52,8 @@ vinject_n fbn outn_probe dc 0 ac 0
 iinject_n 0 fbn          dc 0 ac 0
 
 * common-mode Tian probe
-vinject_cm load_gate load_drive dc 0 ac 0
-iinject_cm 0 load_gate          dc 0 ac 0
+vinject_cm tail_gate tail_drive dc 0 ac 0
+iinject_cm 0 tail_gate          dc 0 ac 0
 
 * ------------------------------------------------------------------------------
 * Start-up copy
@@ -63,7 +64,8 @@ iinject_cm 0 load_gate          dc 0 ac 0
 vramp     vdd_ramp 0          pwl(0 0 1u {vdd})
 iref_ramp vdd_ramp ibias_ramp pwl(0 0 1u 10u)
 xbias_ramp  vdd_ramp 0 ibias_ramp vbp_ramp vcm_ramp khalba_bias
-xsense_ramp vdd_ramp 0 ibias_ramp vbp_ramp vcm_ramp 0 sp_ramp sn_ramp outp_ramp outn_ramp khalba_sense
+xsense_ramp vdd_ramp 0 ibias_ramp vcm_ramp 0 sp_ramp sn_ramp outp_ramp outn_ramp outp_ramp outn_ramp
++           tail_ramp tail_ramp khalba_sense
 csp_ramp    sp_ramp   0  5p
 csn_ramp    sn_ramp   0  5p
 cload_pr    outp_ramp 0  30f
@@ -109,8 +111,15 @@ cpad_sp  sp 0 1p
 * Comparator
 * ------------------------------------------------------------------------------
 
-* clock held low, so the inputs see the precharged latch as a static load
-xcomparator vdd 0 0 outp outn comp comp_b khalba_comparator
+* 8 MHz clock with 1 ns edges, delayed and buffered as in the retime block.
+* It starts at 3 us to save run time, and a rising edge falls exactly on the
+* DAC step at 5 us.
+vclock     clock  0      pulse(0 {vdd} 3u 1n 1n 61.5n 125n)
+xclk_delay clock  0 0 vdd vdd clkdel sky130_fd_sc_hd__clkdlybuf4s25_1
+xclk_buf   clkdel 0 0 vdd vdd clkc   sky130_fd_sc_hd__clkbuf_2
+xcomparator vdd 0 clkc outp outn comp comp_b khalba_comparator
+ccomp   comp   0 10f
+ccomp_b comp_b 0 10f
 
 * ------------------------------------------------------------------------------
 * Top-level wire loads
@@ -122,6 +131,7 @@ cw_dac_d  dac_d  0 20f
 cw_dac_db dac_db 0 20f
 cw_outp   outp   0 40f
 cw_outn   outn   0 40f
+cw_clkc   clkc   0 30f
 
 * ------------------------------------------------------------------------------
 * Loads of the probe copy
@@ -146,8 +156,8 @@ xbridge_probe vdd 0 dp_probe dn_probe sp_probe sn_probe trim3 trim2 trim1 trim0 
 cpad_dp_probe dp_probe 0 1p
 cpad_sp_probe sp_probe 0 1p
 
-* comparator
-xcomparator_probe vdd 0 0 outp_probe outn_probe comp_probe comp_b_probe khalba_comparator
+* comparator, precharged by the clock's low level in the operating point
+xcomparator_probe vdd 0 clkc outp_probe outn_probe comp_probe comp_b_probe khalba_comparator
 
 * wire loads
 cw_sump_probe sump_probe 0 30f
@@ -158,7 +168,7 @@ cw_outn_probe outn_probe 0 40f
 .control
 set num_threads=1
 save v(vdd) v(outp) v(outn) i(vblock) v(outp_ramp) v(outn_ramp) v(vcm_ramp)
-+    v(fbp) v(fbn) i(vinject_p) i(vinject_n) v(load_gate) i(vinject_cm)
++    v(fbp) v(fbn) i(vinject_p) i(vinject_n) v(tail_gate) i(vinject_cm) v(clkc) v(vcm)
 
 * ------------------------------------------------------------------------------
 * Transient: quiescent current, start-up and residue
@@ -178,39 +188,42 @@ meas tran settle when error_max=0.05 fall=last
 let startup_us = settle*1e6
 echo "startup_us = $&startup_us"
 
-* residue one clock period after the step
+* residue at the comparator's next sample, one clock period after the step
 let sense = v(outp) - v(outn)
-meas tran sense_max max sense from=5u to=5.125u
-meas tran sense_min min sense from=5u to=5.125u
-meas tran sense_late find sense at=5.125u
+let clock_half = tran1.v(vdd)[0]/2
+meas tran sample when v(clkc)=$&clock_half rise=1 td=5.1u
+meas tran sense_max max sense from=5u to=$&sample
+meas tran sense_min min sense from=5u to=$&sample
+meas tran sense_late find sense at=$&sample
+set sample_at = $&sample
 let sense_peak = sense_max
 if abs(sense_min) > abs(sense_max)
   let sense_peak = sense_min
 end
-let residue_pct = 100*sense_late/sense_peak
+let residue_pct = 100*abs(sense_late/sense_peak)
 let residue_peak_mv = sense_peak*1e3
 echo "residue_peak_mv = $&residue_peak_mv"
 echo "residue_pct = $&residue_pct"
 
-* output common mode at rest
-let out_mean = (v(outp) + v(outn))/2
-meas tran out_cm avg out_mean from=3u to=4.5u
-let out_cm_mv = (out_cm - tran1.v(vdd)[0]/2)*1e3
-echo "out_cm_mv = $&out_cm_mv"
+* output common mode at rest, twelve clock periods
+let cm_deviation = (v(outp) + v(outn))/2 - v(vcm)
+meas tran cm_offset avg cm_deviation from=3u to=4.5u
+let cm_error_mv = abs(cm_offset)*1e3
+echo "cm_error_mv = $&cm_error_mv"
 
 * The resonator adds its own current, about 9 mV at 125 ns at tt, to the
 * spike. A rerun with the motional arm opened gives the spike alone.
 alter rmotion r=1e12
 tran 0.5n 5.5u 4.9u 1n
 let spike = v(outp) - v(outn)
-meas tran spike_max max spike from=5u to=5.125u
-meas tran spike_min min spike from=5u to=5.125u
-meas tran spike_late find spike at=5.125u
+meas tran spike_max max spike from=5u to=$sample_at
+meas tran spike_min min spike from=5u to=$sample_at
+meas tran spike_late find spike at=$sample_at
 let spike_peak = spike_max
 if abs(spike_min) > abs(spike_max)
   let spike_peak = spike_min
 end
-let spike_residue_pct = 100*spike_late/spike_peak
+let spike_residue_pct = 100*abs(spike_late/spike_peak)
 echo "spike_residue_pct = $&spike_residue_pct"
 alter rmotion r=5k
 
@@ -270,13 +283,13 @@ alter iinject_n acmag=0
 
 alter vinject_cm acmag=1
 ac dec 40 10k 1g
-let v_run1 = v(load_gate)
+let v_run1 = v(tail_gate)
 let i_run1 = i(vinject_cm)
 set first_run = $curplot
 alter vinject_cm acmag=0
 alter iinject_cm acmag=1
 ac dec 40 10k 1g
-let v_run2 = v(load_gate)
+let v_run2 = v(tail_gate)
 let i_run2 = i(vinject_cm)
 let tian = 2*({$first_run}.i_run1*v_run2 - {$first_run}.v_run1*i_run2)
 +          + {$first_run}.v_run1 + i_run2

@@ -6,33 +6,39 @@
 * Amplifier core
 * ------------------------------------------------------------------------------
 
-* load_drive and load_gate are one net in khalba_sense. They are separate ports
-* only so that a testbench can break the common-mode loop there.
-.subckt khalba_sense_core vdd vss vbn vbp vcm inp inn outp outn load_drive load_gate
+.subckt khalba_sense_core vdd vss vbn vcm inp inn outp outn tail_drive tail_gate
 
 * input pair
-* lvt for headroom at a 0.85 V input, 32/1 for 290 uS near weak inversion
-xinput_p first_p inp tail vss sky130_fd_pr__nfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
-xinput_n first_n inn tail vss sky130_fd_pr__nfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
-* 30 uA tail
-xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
+* lvt for headroom at a 0.85 V input, 96 um2 a side for 0.8 mV of pair sigma
+xinput_p first_p inp tail vss sky130_fd_pr__nfet_01v8_lvt w=48 l=2 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32
+xinput_n first_n inn tail vss sky130_fd_pr__nfet_01v8_lvt w=48 l=2 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32
 
-* first-stage loads
-* about 7.5 uA fixed, the rest from the CMFB amplifier, so its range covers a
-* starved tail
-xfixed_p first_p vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10.6 l=1 nf=2 ad=1.537 as=3.074 pd=11.18 ps=22.36
-xfixed_n first_n vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10.6 l=1 nf=2 ad=1.537 as=3.074 pd=11.18 ps=22.36
-* 1.5 times the CMFB diode, in the same 4 um fingers
-xtrim_p first_p load_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
-xtrim_n first_n load_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
+* tail
+* 20 uA fixed, four units of the 5 uA reference, and 10 uA from the CMFB
+* amplifier. Trimming the tail rather than the loads keeps the CMFB devices
+* out of the offset.
+xtail tail vbn       vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=16.58 ps=24.87
+xtrim tail tail_gate vss vss sky130_fd_pr__nfet_01v8 w=8  l=1 nf=4 ad=1.16 as=1.74 pd=9.16  ps=13.74
+
+* loads
+* 15 uA each from a local copy of one tail unit, so they track the tail over
+* the corners. L = 4 keeps their offset low, W/L = 18 their headroom at ff_hot.
+xload_p first_p load_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=75.6 l=4 nf=9 ad=10.96 as=13.40 pd=77.78 ps=95.07
+xload_n first_n load_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=75.6 l=4 nf=9 ad=10.96 as=13.40 pd=77.78 ps=95.07
+
+* load reference
+* the lvt nfet at vcm puts the unit at the tail's drain voltage
+xload_diode load_gate load_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16
+xload_copy  load_gate vcm load_tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xload_unit  load_tail vbn vss vss       sky130_fd_pr__nfet_01v8     w=4  l=1      ad=1.16 as=1.16 pd=8.58  ps=8.58
 
 * output stage
 * short lvt pfet for 250 uS at 20 uA, to keep the second pole high
 xdrive_p outp first_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
 xdrive_n outn first_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
 * 20 uA sinks
-xsink_p outp vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xsink_n outn vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xsink_p outp vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=16.58 ps=24.87
+xsink_n outn vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=16.58 ps=24.87
 
 * Miller compensation
 * 5 kohm puts the zero in the left half plane
@@ -51,45 +57,67 @@ xbypass_p cm_sense outp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xbypass_n cm_sense outn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
 * CMFB amplifier
-* split 5 uA tails with 84 kohm between the sources, which cuts the pair gm by
-* three and so keeps the CM loop near 13 MHz at the wider load range
-xcm_tail_a cm_source_a vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcm_tail_b cm_source_b vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdegenerate cm_source_a cm_source_b vss sky130_fd_pr__res_high_po w=0.35 l=84
-xcm_sense load_drive cm_sense cm_source_a vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcm_ref cm_ref vcm cm_source_b vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcm_diode load_drive load_drive vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xref_diode cm_ref cm_ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* Two nmos pairs share 5 uA sources from the load reference, which fold what
+* they leave into nfet diodes, so tail_drive carries 2.5 uA at balance. The
+* fast pair is degenerated to set the CM loop near 9 MHz. The slow pair adds
+* three times its gain below 0.4 MHz for static accuracy, through an RC
+* filter on its gate that keeps its phase out of the crossover.
+xcm_fold_a  tail_drive  load_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16
+xcm_fold_b  cm_ref      load_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16
+xcm_diode   tail_drive  tail_drive vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xref_diode  cm_ref      cm_ref     vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* fast pair, 1.25 uA tails
+xfast_tail_a fast_a vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfast_tail_b fast_b vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdegenerate  fast_a fast_b vss sky130_fd_pr__res_high_po w=0.35 l=120
+xfast_sense  tail_drive cm_sense fast_a vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xfast_ref    cm_ref     vcm      fast_b vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* slow pair, 2.5 uA tail
+xslow_tail  slow_source vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xslow_sense tail_drive cm_slow slow_source vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xslow_ref   cm_ref     vcm     slow_source vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xslow_res   cm_sense cm_slow vss sky130_fd_pr__res_high_po w=0.35 l=400
+xslow_cap   cm_slow  vss     sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * start-up
 * From a cold supply ramp the pair can stay off with both outputs low, a state
-* the CMFB loop cannot leave. cm_ok copies half the current of the sensing side
-* of the CMFB pair against a 0.5 uA sink, so it falls when that side starves, and
-* the pull-ups then lift both amplifier inputs until the pair conducts.
-xstart_copy cm_ok load_drive vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* long narrow nfet for about 0.5 uA
-xstart_sink cm_ok vbn        vss vss sky130_fd_pr__nfet_01v8     w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the CMFB loop cannot leave. Both CMFB pairs then put all their current on
+* the reference side, which leaves cm_ref almost none of its fold current.
+* start_up rises, start_b falls and the pull-ups lift both amplifier inputs
+* until the pair conducts. In operation the copy sinks about three times the
+* pull of xstart_pull.
+xstart_copy  start_up cm_ref    vss vss sky130_fd_pr__nfet_01v8     w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xstart_pull  start_up load_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xstart_inv   start_b  start_up  vss vss sky130_fd_pr__nfet_01v8     w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xstart_load  start_b  load_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * standard pfet, so leakage into the inputs stays negligible when off
-xpull_p     inp   cm_ok      vdd vdd sky130_fd_pr__pfet_01v8     w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpull_n     inn   cm_ok      vdd vdd sky130_fd_pr__pfet_01v8     w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpull_p      inp      start_b   vdd vdd sky130_fd_pr__pfet_01v8     w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpull_n      inn      start_b   vdd vdd sky130_fd_pr__pfet_01v8     w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wire loads
-cw_inp       inp         vss  10f
-cw_inn       inn         vss  10f
-cw_tail      tail        vss  5f
-cw_first_p   first_p     vss  10f
-cw_first_n   first_n     vss  10f
-cw_zero_p    zero_p      vss  5f
-cw_zero_n    zero_n      vss  5f
-cw_outp      outp        vss  20f
-cw_outn      outn        vss  20f
-cw_cm_sense  cm_sense    vss  10f
-cw_source_a  cm_source_a vss  5f
-cw_source_b  cm_source_b vss  5f
-cw_cm_ref    cm_ref      vss  5f
-cw_drive     load_drive  vss  5f
-cw_gate      load_gate   vss  10f
-cw_cm_ok     cm_ok       vss  5f
+cw_inp        inp         vss  10f
+cw_inn        inn         vss  10f
+cw_tail       tail        vss  5f
+cw_first_p    first_p     vss  10f
+cw_first_n    first_n     vss  10f
+cw_zero_p     zero_p      vss  5f
+cw_zero_n     zero_n      vss  5f
+cw_outp       outp        vss  20f
+cw_outn       outn        vss  20f
+cw_cm_sense   cm_sense    vss  10f
+cw_fast_a     fast_a      vss  5f
+cw_fast_b     fast_b      vss  5f
+cw_slow       slow_source vss  5f
+cw_cm_slow    cm_slow     vss  5f
+cw_cm_ref     cm_ref      vss  5f
+cw_drive      tail_drive  vss  5f
+cw_gate       tail_gate   vss  5f
+cw_load_gate  load_gate   vss  10f
+cw_load_tail  load_tail   vss  5f
+cw_start_up   start_up    vss  5f
+cw_start_b    start_b     vss  5f
 
 .ends khalba_sense_core
 
@@ -112,18 +140,18 @@ xfeed_n fbp tap_n vss sky130_fd_pr__res_high_po w=0.35 l=100
 xtest_n tap_n inn vss sky130_fd_pr__res_high_po w=0.35 l=300
 
 * feedback capacitors
-* 190 fF, trimmed for a measured 18 ns corner, bottom plate on the output
-xcap_p inp fbn sky130_fd_pr__cap_mim_m3_1 w=9.66 l=9.66
-xcap_n inn fbp sky130_fd_pr__cap_mim_m3_1 w=9.66 l=9.66
+* 200 fF, trimmed for a measured 18 ns corner, bottom plate on the output
+xcap_p inp fbn sky130_fd_pr__cap_mim_m3_1 w=9.95 l=9.95
+xcap_n inn fbp sky130_fd_pr__cap_mim_m3_1 w=9.95 l=9.95
 
 * test-mode switches
-* closed while test_en is low, so Rf is 100 kohm in normal mode
+* closed while test_en is low; lvt and wide, so they add little to Rf at ss_cold
 xinvert_n test_en_b test_en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinvert_p test_en_b test_en vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xgate_np tap_p test_en_b inp vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xgate_pp tap_p test_en inp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xgate_nn tap_n test_en_b inn vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xgate_pn tap_n test_en inn vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xgate_np tap_p test_en_b inp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xgate_pp tap_p test_en inp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xgate_nn tap_n test_en_b inn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xgate_pn tap_n test_en inn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * wire loads
 cw_tap_p     tap_p       vss  5f
@@ -136,7 +164,10 @@ cw_test_en_b test_en_b   vss  5f
 * Sense amplifier
 * ------------------------------------------------------------------------------
 
-.subckt khalba_sense vdd vss vbn vbp vcm test_en sp sn outp outn
-xcore     vdd vss vbn vbp vcm inp inn outp outn load_gate load_gate khalba_sense_core
-xfeedback vdd vss test_en sp sn inp inn outp outn khalba_sense_feedback
+* fbp, fbn (feedback network) and tail_drive, tail_gate (CMFB) are joined to
+* outp, outn and to each other by the level above. They are brought out apart
+* so that a testbench can break both loops of the drawn block.
+.subckt khalba_sense vdd vss vbn vcm test_en sp sn outp outn fbp fbn tail_drive tail_gate
+xcore     vdd vss vbn vcm inp inn outp outn tail_drive tail_gate khalba_sense_core
+xfeedback vdd vss test_en sp sn inp inn fbp fbn khalba_sense_feedback
 .ends khalba_sense
