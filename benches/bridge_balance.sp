@@ -52,7 +52,7 @@ cequal_sp sp 0 {1f + equalise * max(imbalance, 0)}
 cequal_sn sn 0 {1f + equalise * max(-imbalance, 0)}
 
 xbias vdd 0 ibias vbp vcm khalba_bias
-xsense vdd 0 ibias vbp vcm test_en sp sn sense_p sense_n khalba_sense
+xsense vdd 0 ibias vcm test_en sp sn sense_p sense_n sense_p sense_n sense_tail sense_tail khalba_sense
 xcomparator vdd 0 clkc sense_p sense_n vcm vcm comp comp_b khalba_comparator
 
 * ------------------------------------------------------------------------------

@@ -96,7 +96,7 @@ cpadsp  sp    vss   1p
 xbridge vdd vss dp dn sp sn trim3 trim2 trim1 trim0 khalba_cc_array
 
 * sense amplifier and comparator, normal mode, comparator idle
-xsense  vdd vss vbn vbp vcm vss sp sn sense_p sense_n khalba_sense
+xsense  vdd vss vbn vcm vss sp sn sense_p sense_n sense_p sense_n sense_tail sense_tail khalba_sense
 xcomp   vdd vss vss sense_p sense_n vcm vcm comp comp_b khalba_comparator
 
 * top-level routing

@@ -42,7 +42,7 @@ xbridge vdd 0 dp dn sp sn trim3 trim2 trim1 trim0 khalba_cc_array
 * ammeters between the bridge nodes and the sense inputs
 vsense_p sp sp_in 0
 vsense_n sn sn_in 0
-xsense vdd 0 ibias vbp vcm test_en sp_in sn_in sense_p sense_n khalba_sense
+xsense vdd 0 ibias vcm test_en sp_in sn_in sense_p sense_n sense_p sense_n sense_tail sense_tail khalba_sense
 xcomparator vdd 0 clkc sense_p sense_n vcm vcm comp comp_b khalba_comparator
 
 * ------------------------------------------------------------------------------
