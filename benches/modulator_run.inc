@@ -19,7 +19,6 @@ let aux = v(xdut.auxp) - v(xdut.auxn)
 linearize sense bit comp clkc aux
 set wr_singlescale
 set wr_vecnames
-set numdgt = 12
 wrdata modulator.txt sense bit comp clkc aux
 echo "fs $&fs" > modulator.params
 echo "fin $&fin" >> modulator.params

@@ -139,8 +139,9 @@ def sqnr_db(bits, fin, fs, fc, half_band):
     count = len(bits)
     if count < 64:
         raise MeasureError("too few bits for an SQNR")
+    # ngspice prints six digits, which puts an on-bin tone up to 1e-3 bins off
     tone_bin = fin * count / fs
-    if abs(tone_bin - round(tone_bin)) > 1e-6:
+    if abs(tone_bin - round(tone_bin)) > 1e-3:
         raise MeasureError(f"tone at {fin:.6g} Hz is not on an FFT bin of {count} points")
     tone_bin = int(round(tone_bin))
     low = int(math.ceil((fc - half_band) * count / fs))
