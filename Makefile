@@ -12,7 +12,7 @@ CORNERS  := tt ss_cold ff_hot
 # test-mode runs on transistors shorten the settle wait
 SHORT_SETTLE := 8
 
-.PHONY: all setup typ long crossed corners testmode core model logic check unit clean
+.PHONY: all setup typ long crossed corners testmode core pictures model logic check unit clean
 
 TOOLS    := ngspice iverilog signoff
 
@@ -90,6 +90,12 @@ $(GDS)/%.gds: layout/khalba_core.tcl
 	cd $(GDS) && CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/khalba_core.tcl > $*.log 2>&1 \
 	    || { tail -20 $*.log >&2; exit 1; }
 	@test -s $@ || { echo "make core: $@ not written" >&2; exit 1; }
+
+# layout pictures for the datasheet, committed as doc/CELL.png
+pictures: core
+	for cell in $(DRAWN); do \
+	    klayout -zz -r scripts/layout_png.py -rd gds=$(GDS)/$$cell.gds -rd png=doc/$$cell.png || exit 1; \
+	done
 
 model logic:
 	@echo "make $@: not built yet (see signoff/pending)" >&2

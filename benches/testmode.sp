@@ -98,25 +98,20 @@ save v(sa0_7) v(sa0_6) v(sa0_5) v(sa0_4) v(sa0_3) v(sa0_2) v(sa0_1) v(sa0_0)
 save v(ea1_3) v(ea1_2) v(ea1_1) v(ea1_0) v(ea0_3) v(ea0_2) v(ea0_1) v(ea0_0)
 save v(above1) v(above0) v(valid1) v(valid0) v(done1) v(done0)
 save v(xabove.sense_p) v(xabove.sense_n) v(xbelow.sense_p) v(xbelow.sense_n)
+save v(xabove.dac_d) v(xbelow.dac_d) v(xabove.clkc) v(xbelow.clkc)
 tran 1n $&tstop 0 2n
 
-* sense step at the first sample after the first DAC edge
-* The DAC rises at the falling edge after reset (2.5 clocks) and the
-* comparator samples at 3 clocks. This analog figure moves with mismatch,
-* where the sums may not.
-let sample_time = 3/fs_cs - 1e-9
+* sense outputs, DAC drive and comparator clock for the post-processor
 let sense_above = v(xabove.sense_p) - v(xabove.sense_n)
 let sense_below = v(xbelow.sense_p) - v(xbelow.sense_n)
-meas tran step_above find sense_above at=$&sample_time
-meas tran step_below find sense_below at=$&sample_time
-let step_above_mv = 1e3 * step_above
-let step_below_mv = 1e3 * step_below
-echo "step_above_mv = $&step_above_mv"
-echo "step_below_mv = $&step_below_mv"
-
-* direction-free part of the step, the same for both parts
-let bias_mv = (step_above_mv + step_below_mv) / 2
-echo "bias_mv = $&bias_mv"
+let d_above = v(xabove.dac_d)
+let d_below = v(xbelow.dac_d)
+let clkc_above = v(xabove.clkc)
+let clkc_below = v(xbelow.clkc)
+linearize sense_above sense_below d_above d_below clkc_above clkc_below
+set wr_singlescale
+set wr_vecnames
+wrdata testmode.txt sense_above sense_below d_above d_below clkc_above clkc_below
 
 * final levels for the post-processor
 echo "vdd $&supply" > testmode.levels

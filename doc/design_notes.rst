@@ -167,9 +167,19 @@ names another run.
     own mean and turned its 2 mV decisions over. The bench now keeps the DC
     loop as the load of d and db and holds the auxiliary pair at mid-rail.
 
-22. **Long-run tone read off its bin.** The modulator deck echoed the tone
-    frequency with six digits, and the SQNR measurement refused
-    2.01172 MHz as off the bin of 2011718.75 Hz. The deck sets numdgt to 12.
+22. **Long-run tone read off its bin.** The modulator deck echoes the tone
+    frequency with six digits (ngspice's echo ignores numdgt), and the SQNR
+    measurement refused 2.01172 MHz as off the bin of 2011718.75 Hz. It now
+    accepts a tone within 1e-3 of a bin, which six digits always meet and a
+    tone between bins never does.
+
+23. **Offset from rest, before and after the DC loop.** The offset_start
+    bench (-40 dBFS at fc + 31.25 kHz, 6 mV on one comparator input device,
+    100 clocks kept after 100) was run at tt on a scratch copy with the DC
+    loop's outputs disconnected from the comparator: with the negative
+    offset the bit stayed at one for all 100 clocks (0 changes, positive
+    offset 46). With the loop connected it changes 35 and 47 times at tt and
+    39 and 59 times at ss_cold, with no run longer than 5 clocks.
 
 4. Open items
 -------------

@@ -300,6 +300,33 @@ def unsigned_word(levels):
     return signed_word([-1] + list(levels))
 
 
+def edge_steps(time, sense, drive, clock, vdd, count):
+    """Residual step and direction-free bias over the last count DAC edges.
+
+    Each DAC edge is paired with the comparator's next sampling edge. The
+    direction-weighted mean of the sense samples is the step that follows the
+    DAC edge, and their plain mean is the part that does not follow it. Both
+    are exact only over equal numbers of rising and falling edges.
+    """
+    threshold = 0.5 * vdd
+    rising = rising_edges(time, drive, threshold)
+    falling = rising_edges(time, -drive, -threshold)
+    edges = np.concatenate((rising, falling))
+    directions = np.concatenate((np.ones(rising.size), -np.ones(falling.size)))
+    order = np.argsort(edges)
+    edges, directions = edges[order][-count:], directions[order][-count:]
+    if edges.size < count:
+        raise MeasureError(f"{edges.size} DAC edges, {count} expected")
+    if directions.sum() != 0:
+        raise MeasureError("unequal rising and falling DAC edges")
+    samples = rising_edges(time, clock, threshold)
+    following = np.searchsorted(samples, edges)
+    if np.any(following >= samples.size):
+        raise MeasureError("a DAC edge has no comparator sample after it")
+    values = sample(time, sense, samples[following])
+    return float(np.mean(directions * values)), float(np.mean(values))
+
+
 def testmode(folder):
     """Results of the two test-mode parts (1: Cc above C0, 0: Cc below).
 
@@ -336,6 +363,18 @@ def testmode(folder):
             right += 1
     figures["right_signs"] = right
     figures["worst_share"] = min(shares)
+
+    table = read_table(folder / "testmode.txt")
+    biases = []
+    for label in ("above", "below"):
+        for name in (f"sense_{label}", f"d_{label}", f"clkc_{label}"):
+            if name not in table:
+                raise MeasureError(f"testmode.txt: no column {name}")
+        step, bias = edge_steps(table["time"], table[f"sense_{label}"], table[f"d_{label}"],
+                                table[f"clkc_{label}"], vdd, figures[f"edges_{label}"])
+        figures[f"step_{label}_mv"] = 1e3 * step
+        biases.append(1e3 * bias)
+    figures["bias_mv"] = float(np.mean(biases))
     return figures
 
 

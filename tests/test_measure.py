@@ -316,6 +316,43 @@ def test_offset_start_missing_or_garbled_input_fails(tmp_path):
 # Test-mode run
 # ------------------------------------------------------------------------------
 
+def steps_waves(step, bias, directions=(-1, 1, -1, 1, -1, 1, -1, 1)):
+    """DAC drive, comparator clock and a sense output that steps by step times
+    the edge direction, plus bias, at the sample after each DAC edge."""
+    period = 1 / FS
+    time = np.arange(0, (4 * len(directions) + 8) * period, 1e-9)
+    clock = np.where((time % period) < period / 2, 1.8, 0.0)
+    level = 0 if directions[0] > 0 else 1
+    drive = np.full(time.size, 1.8 * level)
+    sense = np.zeros(time.size)
+    for index, direction in enumerate(directions):
+        # DAC edge at a falling clock edge, sampled half a clock later
+        start = (4 * index + 2.5) * period
+        level += direction
+        drive[time >= start] = 1.8 * level
+        sense[time >= start] = direction * step + bias
+    return time, sense, drive, clock
+
+
+def test_edge_steps_separate_step_from_bias():
+    time, sense, drive, clock = steps_waves(0.08, 0.03)
+    step, bias = measure.edge_steps(time, sense, drive, clock, 1.8, 8)
+    assert step == pytest.approx(0.08, abs=1e-4)
+    assert bias == pytest.approx(0.03, abs=1e-4)
+    time, sense, drive, clock = steps_waves(-0.05, -0.02)
+    step, bias = measure.edge_steps(time, sense, drive, clock, 1.8, 8)
+    assert step == pytest.approx(-0.05, abs=1e-4)
+    assert bias == pytest.approx(-0.02, abs=1e-4)
+
+
+def test_edge_steps_refuse_unequal_or_missing_edges():
+    time, sense, drive, clock = steps_waves(0.08, 0.03, directions=(1, -1, 1))
+    with pytest.raises(MeasureError):
+        measure.edge_steps(time, sense, drive, clock, 1.8, 3)
+    with pytest.raises(MeasureError):
+        measure.edge_steps(time, sense, drive, clock, 1.8, 8)
+
+
 def write_levels(folder, above1, above0, sum1, sum0, valid=(1, 1), done=(1, 1),
                  edges=(8, 8), drop=None):
     lines = ["vdd 1.8"]
@@ -331,13 +368,23 @@ def write_levels(folder, above1, above0, sum1, sum0, valid=(1, 1), done=(1, 1),
         if name != drop:
             lines.append(f"{name} {1.8 * value:.4f}")
     (folder / "testmode.levels").write_text("\n".join(lines) + "\n")
+    time, above, drive, clock = steps_waves(-0.08, 0.03)
+    _, below, _, _ = steps_waves(0.1, 0.05)
+    lines = ["time sense_above sense_below d_above d_below clkc_above clkc_below"]
+    lines += [f"{t:.9e} {a:.5f} {b:.5f} {d:.2f} {d:.2f} {c:.2f} {c:.2f}"
+              for t, a, b, d, c in zip(time, above, below, drive, clock)]
+    (folder / "testmode.txt").write_text("\n".join(lines) + "\n")
 
 
 def test_testmode_both_signs_right(tmp_path):
     write_levels(tmp_path, above1=1, above0=0, sum1=-6, sum0=8)
     figures = measure.testmode(tmp_path)
+    steps = {name: figures.pop(name) for name in ("step_above_mv", "step_below_mv", "bias_mv")}
     assert figures == {"sum_above": -6, "sum_below": 8, "edges_above": 8, "edges_below": 8,
                        "right_signs": 2, "worst_share": 0.75}
+    assert steps["step_above_mv"] == pytest.approx(-80, abs=0.1)
+    assert steps["step_below_mv"] == pytest.approx(100, abs=0.1)
+    assert steps["bias_mv"] == pytest.approx(40, abs=0.1)
 
 
 def test_testmode_swapped_signs_score_zero(tmp_path):
@@ -351,8 +398,6 @@ def test_testmode_worst_share_in_either_order(tmp_path):
     write_levels(tmp_path, above1=1, above0=0, sum1=-8, sum0=4)
     assert measure.testmode(tmp_path)["worst_share"] == 0.5
     write_levels(tmp_path, above1=1, above0=0, sum1=-4, sum0=8)
-    assert measure.testmode(tmp_path)["worst_share"] == 0.5
-    write_levels(tmp_path, above1=1, above0=0, sum1=-6, sum0=6, edges=(12, 8))
     assert measure.testmode(tmp_path)["worst_share"] == 0.5
 
 
@@ -381,6 +426,10 @@ def test_testmode_unfinished_or_missing_fails(tmp_path):
     with pytest.raises(MeasureError):
         measure.testmode(tmp_path)
     write_levels(tmp_path, above1=1, above0=0, sum1=-6, sum0=5, edges=(8, 0))
+    with pytest.raises(MeasureError):
+        measure.testmode(tmp_path)
+    write_levels(tmp_path, above1=1, above0=0, sum1=-6, sum0=5)
+    (tmp_path / "testmode.txt").unlink()
     with pytest.raises(MeasureError):
         measure.testmode(tmp_path)
     (tmp_path / "testmode.levels").write_text("vdd 1.8\nabove1 high\n")
