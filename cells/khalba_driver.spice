@@ -8,13 +8,17 @@
 * Summing network
 * ------------------------------------------------------------------------------
 
-* input resistors, 49 kohm with the head
-xrinp   inp     sump    vss sky130_fd_pr__res_high_po w=0.5 l=72.37
-xrinn   inn     sumn    vss sky130_fd_pr__res_high_po w=0.5 l=72.37
+* input resistors, 49 kohm with the heads, in two folded segments
+xrinp1  inp     rinp    vss sky130_fd_pr__res_high_po_0p69 l=50.9
+xrinp2  rinp    sump    vss sky130_fd_pr__res_high_po_0p69 l=50.9
+xrinn1  inn     rinn    vss sky130_fd_pr__res_high_po_0p69 l=50.9
+xrinn2  rinn    sumn    vss sky130_fd_pr__res_high_po_0p69 l=50.9
 
 * feedback, 50 kohm, crossed
-xrfbp   dn      sump    vss sky130_fd_pr__res_high_po w=0.5 l=73.86
-xrfbn   dp      sumn    vss sky130_fd_pr__res_high_po w=0.5 l=73.86
+xrfbp1  dn      rfbp    vss sky130_fd_pr__res_high_po_0p69 l=51.96
+xrfbp2  rfbp    sump    vss sky130_fd_pr__res_high_po_0p69 l=51.96
+xrfbn1  dp      rfbn    vss sky130_fd_pr__res_high_po_0p69 l=51.96
+xrfbn2  rfbn    sumn    vss sky130_fd_pr__res_high_po_0p69 l=51.96
 
 * feedback capacitors, 0.1 pF
 * Rfb Cfb sets the tail of the DAC-step response, so Cfb is kept small.
@@ -37,8 +41,10 @@ xmtail  tail    vbn     vss     vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 m=3 ad=
 * diodes to the common mode and the resistors set the differential gain.
 xm3p    xp      mid     vdd     vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=2 ad=3.48 as=6.96 pd=25.16 ps=50.32
 xm3n    xn      mid     vdd     vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=2 ad=3.48 as=6.96 pd=25.16 ps=50.32
-xrlp    xp      mid     vss sky130_fd_pr__res_high_po w=0.5 l=18
-xrln    xn      mid     vss sky130_fd_pr__res_high_po w=0.5 l=18
+xrlp1   xp      rlp     vss sky130_fd_pr__res_high_po_0p69 l=20
+xrlp2   rlp     mid     vss sky130_fd_pr__res_high_po_0p69 l=20
+xrln1   xn      rln     vss sky130_fd_pr__res_high_po_0p69 l=20
+xrln2   rln     mid     vss sky130_fd_pr__res_high_po_0p69 l=20
 
 * ------------------------------------------------------------------------------
 * Class-AB output stage
@@ -59,23 +65,33 @@ xmcrn   zn      xp      vdd     vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.
 xmzp    zp      zp      vss     vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmzn    zn      zn      vss     vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* pull-downs, 6 x the z diodes
-xmpdp   dp      zp      vss     vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=6 ad=3.48 as=4.06 pd=27.74 ps=32.37
-xmpdn   dn      zn      vss     vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=6 ad=3.48 as=4.06 pd=27.74 ps=32.37
+* pull-downs, 4 x the z diodes, so that both halves of the stage push about
+* equally hard on a DAC edge
+xmpdp   dp      zp      vss     vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=2.9 pd=18.58 ps=23.23
+xmpdn   dn      zn      vss     vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=2.9 pd=18.58 ps=23.23
 
-* common-mode control, a sink beside each z diode
-* A high common mode starves the sinks, which leaves more of the copy
-* current in the z diodes and pulls the outputs down.
-xmsp    zp      cmgate  vss     vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmsn    zn      cmgate  vss     vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* common-mode control in the z diodes
+* A fixed 5 uA from vbp and a CMFB sink near 7 uA share each z node, so the
+* sink works at a useful gm while the net correction stays small. A high
+* common mode starves the sinks, which leaves more current in the z diodes.
+xmfp    zp      vbp     vdd     vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmfn    zn      vbp     vdd     vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmsp    zp      cmgate  vss     vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmsn    zn      cmgate  vss     vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * ------------------------------------------------------------------------------
 * Common-mode feedback
 * ------------------------------------------------------------------------------
 
 * output common-mode sense, 200 kohm a side, with a bypass for fast edges
-xrcmp   dp      cmsense vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrcmn   dn      cmsense vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrcmp1  dp      rcmp1   vss sky130_fd_pr__res_high_po_0p35 l=49.29
+xrcmp2  rcmp1   rcmp2   vss sky130_fd_pr__res_high_po_0p35 l=49.29
+xrcmp3  rcmp2   rcmp3   vss sky130_fd_pr__res_high_po_0p35 l=49.29
+xrcmp4  rcmp3   cmsense vss sky130_fd_pr__res_high_po_0p35 l=49.29
+xrcmn1  dn      rcmn1   vss sky130_fd_pr__res_high_po_0p35 l=49.29
+xrcmn2  rcmn1   rcmn2   vss sky130_fd_pr__res_high_po_0p35 l=49.29
+xrcmn3  rcmn2   rcmn3   vss sky130_fd_pr__res_high_po_0p35 l=49.29
+xrcmn4  rcmn3   cmsense vss sky130_fd_pr__res_high_po_0p35 l=49.29
 xccmp   cmsense dp      sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xccmn   cmsense dn      sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
@@ -87,24 +103,5 @@ xmc2    cmbal   vcm     cmtail  vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 a
 xmctl   cmtail  vbp     vdd     vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32
 xmc3    cmfb    cmfb    vss     vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmc4    cmbal   cmbal   vss     vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-
-cwsump  sump    vss 15f
-cwsumn  sumn    vss 15f
-cwxp    xp      vss 15f
-cwxn    xn      vss 15f
-cwzp    zp      vss 5f
-cwzn    zn      vss 5f
-cwmid   mid     vss 5f
-cwtail  tail    vss 10f
-cwcms   cmsense vss 10f
-cwcmt   cmtail  vss 5f
-cwcmf   cmfb    vss 10f
-cwcmb   cmbal   vss 5f
-cwdp    dp      vss 20f
-cwdn    dn      vss 20f
 
 .ends
