@@ -37,8 +37,10 @@ xm1n    xn      gaten   tail    vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 a
 xmtail  tail    vbn     vss     vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 m=3 ad=1.16 as=2.32 pd=9.16 ps=18.32
 
 * loads, lvt at L = 0.35 to keep the first-stage pole high
-* The gates sit on the midpoint of the load resistors, so the loads are
-* diodes to the common mode and the resistors set the differential gain.
+* The gates sit on the midpoint of the 20 kohm load resistors, so the loads
+* are diodes to the common mode and the resistors set the differential gain.
+* Larger resistors gain DC loop gain but cost phase margin once the wiring
+* of the first-stage nodes is extracted.
 xm3p    xp      mid     vdd     vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=2 ad=3.48 as=6.96 pd=25.16 ps=50.32
 xm3n    xn      mid     vdd     vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=2 ad=3.48 as=6.96 pd=25.16 ps=50.32
 xrlp1   xp      rlp     vss sky130_fd_pr__res_high_po_0p69 l=20
@@ -50,9 +52,9 @@ xrln2   rln     mid     vss sky130_fd_pr__res_high_po_0p69 l=20
 * Class-AB output stage
 * ------------------------------------------------------------------------------
 
-* pull-ups, about 35 uA
+* pull-ups, about 32 uA
 * Drawn at 4/3 of the loads, but the loads sit at low VSD, so the pull-ups
-* carry about 2.5 times the load current.
+* carry about 2.3 times the load current.
 xmpup   dp      xp      vdd     vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=4 ad=4.64 as=5.8 pd=37.16 ps=46.45
 xmpun   dn      xn      vdd     vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=4 ad=4.64 as=5.8 pd=37.16 ps=46.45
 
@@ -71,7 +73,7 @@ xmpdp   dp      zp      vss     vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2
 xmpdn   dn      zn      vss     vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=2.9 pd=18.58 ps=23.23
 
 * common-mode control in the z diodes
-* A fixed 5 uA from vbp and a CMFB sink near 7 uA share each z node, so the
+* A fixed 5 uA from vbp and a CMFB sink near 8 uA share each z node, so the
 * sink works at a useful gm while the net correction stays small. A high
 * common mode starves the sinks, which leaves more current in the z diodes.
 xmfp    zp      vbp     vdd     vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -96,8 +98,8 @@ xccmp   cmsense dp      sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xccmn   cmsense dn      sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * error amplifier, 10 uA
-* The diodes match the sinks, so the amplifier sits near balance when the
-* sinks take the 4 to 5 uA that the quiescent point needs.
+* The sinks are 1.5 times the diodes, so the amplifier sits near balance
+* when the sinks take the 7 to 8 uA that the quiescent point needs.
 xmc1    cmfb    cmsense cmtail  vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 xmc2    cmbal   vcm     cmtail  vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 xmctl   cmtail  vbp     vdd     vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32
