@@ -51,6 +51,8 @@ proc khalba_driver_fet {name type w l nf x y} {
     set cy [expr {($lly + $ury) / 2}]
     set lu [khalba_driver_u $l]
     set wu [khalba_driver_u $w]
+    # finger pitch, strip offset and gate-pad drop as the kit's generator
+    # draws them; a new generator version must be checked against these
     set pitch [expr {$lu + 58}]
     if {[string match n* $type]} {
         set offset 31 ; set gate 55
@@ -96,7 +98,9 @@ proc khalba_driver_stub {channel net x y0 {width 46}} {
 
 proc draw_khalba_driver {} {
     global khalba_driver_dev khalba_driver_track khalba_driver_points
-    # clear what a previous run saved beside the GDS, because the cell is loaded from there
+
+    # The frame loads the cell from the .mag a previous run saved beside the
+    # GDS, so that content is cleared first.
     box values -2000000 -2000000 2000000 2000000
     select area
     delete
@@ -128,7 +132,8 @@ proc draw_khalba_driver {} {
     # NMOS row
     # ------------------------------------------------------------------
 
-    # tail, then the input pair as dummy A B B A dummy, then the output side
+    # CMFB diodes and tail, the input pair as dummy A B B A dummy, then the
+    # output side nearest the spines
     set x 16.0
     set row_a {
         mc3     nfet_01v8     2 1   1 {vss cmfb}  cmfb
@@ -158,6 +163,8 @@ proc draw_khalba_driver {} {
         foreach pad [dict get $dev gates] {
             khalba_driver_stub gates_a $gate $pad [dict get $dev pad]
         }
+
+        # guard ring to vss
         lassign [dict get $dev ring] rx ry
         khalba_driver_via li $rx $ry
         khalba_driver_stub drains_a vss $rx $ry
@@ -194,6 +201,8 @@ proc draw_khalba_driver {} {
         foreach pad [dict get $dev gates] {
             khalba_driver_stub gates_b $gate $pad [dict get $dev pad]
         }
+
+        # guard ring to vdd
         lassign [dict get $dev ring] rx ry
         khalba_driver_via li $rx $ry
         khalba_driver_stub drains_b vdd $rx $ry
@@ -202,13 +211,11 @@ proc draw_khalba_driver {} {
     set right [expr {max($right_a, $x)}]
 
     # ------------------------------------------------------------------
-    # Resistors
+    # Spine positions
     # ------------------------------------------------------------------
 
-    # Long resistors are folded into segments joined at the far end, so both
-    # terminals of each resistor face the channel below.
-    # Spines run from nets of this side to nets shared with the resistors,
-    # so the first-stage nodes keep short tracks on both sides.
+    # Spines run from nets of the transistor rows to nets shared with the
+    # resistors, so the first-stage nodes keep short tracks on both sides.
     set nets {
         vdd vss vbn vbp tail cmgate gatep gaten zp zn
         inp inn sump sumn cmsense dp dn mid xp xn
@@ -220,7 +227,7 @@ proc draw_khalba_driver {} {
         dict set spine $net [khalba_driver_u [expr {$spine_left + 1.0 * $i}]]
         incr i
     }
-    set resistor_left [expr {$spine_left + 1.0 * $i + 2.0}]
+    set x [expr {$spine_left + 1.0 * $i + 2.0}]
 
     # the CMFB amplifier sits at the left end, so its nets get spines there
     set i 0
@@ -228,8 +235,13 @@ proc draw_khalba_driver {} {
         dict set spine $net [khalba_driver_u [expr {11.5 + 1.0 * $i}]]
         incr i
     }
-    set x $resistor_left
 
+    # ------------------------------------------------------------------
+    # Resistors
+    # ------------------------------------------------------------------
+
+    # Long resistors are folded into segments joined at the far end, so both
+    # terminals of each resistor face the channel below.
     set resistors {
         rlp  0p69 20    2 {xp mid}
         rln  0p69 20    2 {xn mid}
