@@ -49,7 +49,7 @@ rsrcn     cmref inn 1k
 * ------------------------------------------------------------------------------
 
 * Both loops are broken between the block's own ports (pair gates apart from
-* the summing nodes, load gates apart from the CMFB output), so the same deck
+* the summing nodes, sink gates apart from the CMFB output), so the same deck
 * runs on the extracted layout. With every probe at 0 V this copy is the
 * driver above. It has its own bias and loads, so the probes disturb nothing
 * the transient measures. Its DAC bit is held at the starting state of the
@@ -69,7 +69,7 @@ vproben   gaten     sumn_loop dc 0 ac 0
 iprobep   0         gatep     dc 0 ac 0
 iproben   0         gaten     dc 0 ac 0
 
-* common-mode loop, broken between the CMFB output and the load gates
+* common-mode loop, broken between the CMFB output and the sink gates
 vcmprobe  cmgate    cmfb_loop dc 0 ac 0
 icmprobe  0         cmgate    dc 0 ac 0
 
