@@ -86,7 +86,7 @@ GDS      := $(BUILD)/gds
 core: $(DRAWN:%=$(GDS)/%.gds)
 
 $(GDS)/%.gds: layout/khalba_core.tcl
-	@mkdir -p $(GDS) && rm -f $@
+	@mkdir -p $(GDS) && rm -f $@ $(GDS)/$*.mag
 	cd $(GDS) && CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/khalba_core.tcl > $*.log 2>&1 \
 	    || { tail -20 $*.log >&2; exit 1; }
 	@test -s $@ || { echo "make core: $@ not written" >&2; exit 1; }
