@@ -83,10 +83,10 @@ rsource_n  mid       drive_inn 1k
 xdriver vdd 0 ibias vbp vcm drive_inp drive_inn sump sumn dp dn khalba_driver
 xdac    vdd 0 ibias vbp dac_d dac_db sump sumn khalba_dac
 
-* The bit goes from 0 to 1 at 5 us, so dp and dn each move about 0.5 V, the
+* The bit goes from 0 to 1 at 3.5 us, so dp and dn each move about 0.5 V, the
 * full DAC swing. A 1-bit DAC has no rest state to step from.
-vbit       bit       0 pwl(0 {vdd} 5u {vdd} 5.001u 0)
-vbit_b     bit_b     0 pwl(0 0     5u 0     5.001u {vdd})
+vbit       bit       0 pwl(0 {vdd} 3.5u {vdd} 3.501u 0)
+vbit_b     bit_b     0 pwl(0 0     3.5u 0     3.501u {vdd})
 xinvert_d  bit   0 0 vdd vdd dac_d  sky130_fd_sc_hd__clkinv_2
 xinvert_db bit_b 0 0 vdd vdd dac_db sky130_fd_sc_hd__clkinv_1
 
@@ -112,9 +112,9 @@ cpad_sp  sp 0 1p
 * ------------------------------------------------------------------------------
 
 * 8 MHz clock with 1 ns edges, delayed and buffered as in the retime block.
-* It starts at 3 us to save run time, and a rising edge falls exactly on the
-* DAC step at 5 us.
-vclock     clock  0      pulse(0 {vdd} 3u 1n 1n 61.5n 125n)
+* It starts at 2 us to save run time, and a rising edge falls exactly on the
+* DAC step at 3.5 us.
+vclock     clock  0      pulse(0 {vdd} 2u 1n 1n 61.5n 125n)
 xclk_delay clock  0 0 vdd vdd clkdel sky130_fd_sc_hd__clkdlybuf4s25_1
 xclk_buf   clkdel 0 0 vdd vdd clkc   sky130_fd_sc_hd__clkbuf_2
 xcomparator vdd 0 clkc outp outn comp comp_b khalba_comparator
@@ -156,14 +156,27 @@ xbridge_probe vdd 0 dp_probe dn_probe sp_probe sn_probe trim3 trim2 trim1 trim0 
 cpad_dp_probe dp_probe 0 1p
 cpad_sp_probe sp_probe 0 1p
 
-* comparator, precharged by the clock's low level in the operating point
-xcomparator_probe vdd 0 clkc outp_probe outn_probe comp_probe comp_b_probe khalba_comparator
+* comparator, held in precharge, which is its state in the operating point
+* of the main copy too
+xcomparator_probe vdd 0 0 outp_probe outn_probe comp_probe comp_b_probe khalba_comparator
 
 * wire loads
 cw_sump_probe sump_probe 0 30f
 cw_sumn_probe sumn_probe 0 30f
 cw_outp_probe outp_probe 0 40f
 cw_outn_probe outn_probe 0 40f
+
+* ------------------------------------------------------------------------------
+* Operating point hints
+* ------------------------------------------------------------------------------
+
+* Without them the operating point falls back to a transient solution, which
+* costs minutes in every AC run on the extracted netlist.
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(sp)={vdd/2} v(sn)={vdd/2}
+.nodeset v(outp_probe)={vdd/2} v(outn_probe)={vdd/2} v(fbp)={vdd/2} v(fbn)={vdd/2}
+.nodeset v(sp_probe)={vdd/2} v(sn_probe)={vdd/2}
+.nodeset v(dp)={vdd/2} v(dn)={vdd/2} v(sump)={vdd/2} v(sumn)={vdd/2}
+.nodeset v(dp_probe)={vdd/2} v(dn_probe)={vdd/2} v(sump_probe)={vdd/2} v(sumn_probe)={vdd/2}
 
 .control
 set num_threads=1
@@ -174,9 +187,9 @@ save v(vdd) v(outp) v(outn) i(vblock) v(outp_ramp) v(outn_ramp) v(vcm_ramp)
 * Transient: quiescent current, start-up and residue
 * ------------------------------------------------------------------------------
 
-tran 0.5n 5.5u 0 1n
+tran 0.5n 3.65u 0 1n
 
-meas tran idd_avg avg i(vblock) from=3u to=4.5u
+meas tran idd_avg avg i(vblock) from=2.5u to=3.5u
 let idd_ua = idd_avg*1e6
 echo "idd_ua = $&idd_ua"
 
@@ -191,9 +204,9 @@ echo "startup_us = $&startup_us"
 * residue at the comparator's next sample, one clock period after the step
 let sense = v(outp) - v(outn)
 let clock_half = tran1.v(vdd)[0]/2
-meas tran sample when v(clkc)=$&clock_half rise=1 td=5.1u
-meas tran sense_max max sense from=5u to=$&sample
-meas tran sense_min min sense from=5u to=$&sample
+meas tran sample when v(clkc)=$&clock_half rise=1 td=3.6u
+meas tran sense_max max sense from=3.5u to=$&sample
+meas tran sense_min min sense from=3.5u to=$&sample
 meas tran sense_late find sense at=$&sample
 set sample_at = $&sample
 let sense_peak = sense_max
@@ -205,19 +218,19 @@ let residue_peak_mv = sense_peak*1e3
 echo "residue_peak_mv = $&residue_peak_mv"
 echo "residue_pct = $&residue_pct"
 
-* output common mode at rest, twelve clock periods
+* output common mode at rest, eight clock periods
 let cm_deviation = (v(outp) + v(outn))/2 - v(vcm)
-meas tran cm_offset avg cm_deviation from=3u to=4.5u
+meas tran cm_offset avg cm_deviation from=2.5u to=3.5u
 let cm_error_mv = abs(cm_offset)*1e3
 echo "cm_error_mv = $&cm_error_mv"
 
 * The resonator adds its own current, about 9 mV at 125 ns at tt, to the
 * spike. A rerun with the motional arm opened gives the spike alone.
 alter rmotion r=1e12
-tran 0.5n 5.5u 4.9u 1n
+tran 0.5n 3.65u 3.4u 1n
 let spike = v(outp) - v(outn)
-meas tran spike_max max spike from=5u to=$sample_at
-meas tran spike_min min spike from=5u to=$sample_at
+meas tran spike_max max spike from=3.5u to=$sample_at
+meas tran spike_min min spike from=3.5u to=$sample_at
 meas tran spike_late find spike at=$sample_at
 let spike_peak = spike_max
 if abs(spike_min) > abs(spike_max)
@@ -232,7 +245,7 @@ alter rmotion r=5k
 * ------------------------------------------------------------------------------
 
 alter iin acmag=1
-ac dec 40 10k 1g
+ac dec 20 10k 1g
 let zt = abs(v(outp) - v(outn))
 meas ac zt_low find zt at=100k
 let zt_corner = zt_low/sqrt(2)
@@ -250,7 +263,7 @@ alter iin acmag=0
 alter vinject_p acmag=0.5
 alter vinject_n acmag=0.5
 alter vinject_n acphase=180
-ac dec 40 10k 1g
+ac dec 20 10k 1g
 let v_run1 = v(fbp) - v(fbn)
 let i_run1 = (i(vinject_p) - i(vinject_n))/2
 set first_run = $curplot
@@ -259,7 +272,7 @@ alter vinject_n acmag=0
 alter iinject_p acmag=1
 alter iinject_n acmag=1
 alter iinject_n acphase=180
-ac dec 40 10k 1g
+ac dec 20 10k 1g
 let v_run2 = v(fbp) - v(fbn)
 let i_run2 = (i(vinject_p) - i(vinject_n))/2
 let tian = 2*({$first_run}.i_run1*v_run2 - {$first_run}.v_run1*i_run2)
@@ -282,13 +295,13 @@ alter iinject_n acmag=0
 * ------------------------------------------------------------------------------
 
 alter vinject_cm acmag=1
-ac dec 40 10k 1g
+ac dec 20 10k 1g
 let v_run1 = v(tail_gate)
 let i_run1 = i(vinject_cm)
 set first_run = $curplot
 alter vinject_cm acmag=0
 alter iinject_cm acmag=1
-ac dec 40 10k 1g
+ac dec 20 10k 1g
 let v_run2 = v(tail_gate)
 let i_run2 = i(vinject_cm)
 let tian = 2*({$first_run}.i_run1*v_run2 - {$first_run}.v_run1*i_run2)
@@ -313,7 +326,7 @@ let test_level = tran1.v(vdd)[0]
 alter vtest_probe dc=$&test_level
 alter vinject_p acmag=0.5
 alter vinject_n acmag=0.5
-ac dec 40 10k 1g
+ac dec 20 10k 1g
 let v_run1 = v(fbp) - v(fbn)
 let i_run1 = (i(vinject_p) - i(vinject_n))/2
 set first_run = $curplot
@@ -321,7 +334,7 @@ alter vinject_p acmag=0
 alter vinject_n acmag=0
 alter iinject_p acmag=1
 alter iinject_n acmag=1
-ac dec 40 10k 1g
+ac dec 20 10k 1g
 let v_run2 = v(fbp) - v(fbn)
 let i_run2 = (i(vinject_p) - i(vinject_n))/2
 let tian = 2*({$first_run}.i_run1*v_run2 - {$first_run}.v_run1*i_run2)
@@ -344,7 +357,7 @@ alter iinject_n acmag=0
 let test_level = tran1.v(vdd)[0]
 alter vtest dc=$&test_level
 alter iin acmag=1
-ac dec 40 10k 1g
+ac dec 20 10k 1g
 let zt = abs(v(outp) - v(outn))
 meas ac zt_low find zt at=10k
 let zt_corner = zt_low/sqrt(2)

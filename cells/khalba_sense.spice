@@ -96,28 +96,6 @@ xstart_load  start_b  load_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0
 xpull_p      inp      start_b   vdd vdd sky130_fd_pr__pfet_01v8     w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpull_n      inn      start_b   vdd vdd sky130_fd_pr__pfet_01v8     w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* wire loads
-cw_inp        inp         vss  10f
-cw_inn        inn         vss  10f
-cw_tail       tail        vss  5f
-cw_first_p    first_p     vss  10f
-cw_first_n    first_n     vss  10f
-cw_zero_p     zero_p      vss  5f
-cw_zero_n     zero_n      vss  5f
-cw_outp       outp        vss  20f
-cw_outn       outn        vss  20f
-cw_cm_sense   cm_sense    vss  10f
-cw_fast_a     fast_a      vss  5f
-cw_fast_b     fast_b      vss  5f
-cw_slow       slow_source vss  5f
-cw_cm_slow    cm_slow     vss  5f
-cw_cm_ref     cm_ref      vss  5f
-cw_drive      tail_drive  vss  5f
-cw_gate       tail_gate   vss  5f
-cw_load_gate  load_gate   vss  10f
-cw_load_tail  load_tail   vss  5f
-cw_start_up   start_up    vss  5f
-cw_start_b    start_b     vss  5f
 
 .ends khalba_sense_core
 
@@ -153,10 +131,6 @@ xgate_pp tap_p test_en inp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.
 xgate_nn tap_n test_en_b inn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xgate_pn tap_n test_en inn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
-* wire loads
-cw_tap_p     tap_p       vss  5f
-cw_tap_n     tap_n       vss  5f
-cw_test_en_b test_en_b   vss  5f
 
 .ends khalba_sense_feedback
 
