@@ -170,8 +170,9 @@ cw_outn_probe outn_probe 0 40f
 * Operating point hints
 * ------------------------------------------------------------------------------
 
-* Without them the operating point falls back to a transient solution, which
-* costs minutes in every AC run on the extracted netlist.
+* They let the operating point of the schematic converge at ss_cold. The
+* extracted netlist still falls back to a transient operating point in every
+* analysis, which is why its runs take five minutes or more.
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(sp)={vdd/2} v(sn)={vdd/2}
 .nodeset v(outp_probe)={vdd/2} v(outn_probe)={vdd/2} v(fbp)={vdd/2} v(fbn)={vdd/2}
 .nodeset v(sp_probe)={vdd/2} v(sn_probe)={vdd/2}

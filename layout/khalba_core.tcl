@@ -334,8 +334,8 @@ proc draw_khalba_sense {} {
     set x [sense_capacitor xcap_n 9.95 $x inn fbp]
     set x [sense_mos xgate_pn $pl 8 0.35 2 $x tap_n test_en inn vdd]
     set x [sense_mos xgate_nn $nl 8 0.35 2 $x tap_n test_en_b inn vss]
-    set x [sense_resistor xfeed_n 0.35 100 $x fbp tap_n vss]
-    set x [sense_resistor xtest_n 0.35 300 $x tap_n inn vss]
+    set x [sense_resistor xfeed_n 0.35 100 $x tap_n fbp vss]
+    set x [sense_resistor xtest_n 0.35 300 $x inn tap_n vss]
 
     # test-mode inverter
     set x [sense_mos xinvert_n $n 1 0.5 1 $x test_en_b test_en vss vss]
