@@ -32,8 +32,8 @@ proc draw_khalba_sense {} {
 # Array: 45 trim units in five columns of nine, between four columns of three
 # fixed plates, in a ring of dummy units. Bottom plates drop through a met3
 # finger and via2 onto met2 tracks under their column, which run down to one
-# met3 bus per net; top plates rise through via4 to an sp or sn met5 line
-# above each unit row. The switches hang below the buses.
+# met3 bus per net; top plates rise through via4 to the sp and sn met5 lines
+# along each unit row. The switches hang below the buses.
 
 set cc_pitch_y   6.4
 set cc_unit      4.32
