@@ -81,13 +81,26 @@ xcca vdd vss dn sp vss trim3 trim2 trim1 trim0 trim3_b trim2_b trim1_b trim0_b k
 xccb vdd vss dp sn vss trim3 trim2 trim1 trim0 trim3_b trim2_b trim1_b trim0_b khalba_cc_bank
 xccd vdd vss dn sn sn  trim3 trim2 trim1 trim0 trim3_b trim2_b trim1_b trim0_b khalba_cc_bank
 
+* sp ground balance for the open Cd bottom plates
+* An open Cd unit puts its bottom-plate wiring and switch junctions, 11 to
+* 14 fF drawn, on sn, so each open bit hangs 11.5 fF a unit on sp from a
+* clamped plate; a closed bit leaves its plate floating on an off clamp.
+xcg0 sp ground0 sky130_fd_pr__cap_mim_m3_1 w=2.4  l=2.4
+xcg1 sp ground1 sky130_fd_pr__cap_mim_m3_1 w=3.24 l=3.24
+xcg2 sp ground2 sky130_fd_pr__cap_mim_m3_1 w=4.65 l=4.65
+xcg3 sp ground3 sky130_fd_pr__cap_mim_m3_1 w=6.63 l=6.63
+xgc0 ground0 trim0_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xgc1 ground1 trim1_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xgc2 ground2 trim2_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xgc3 ground3 trim3_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 * balance for the off-chip pad and board
 * 1 pF on dn matches the 1 pF that dp carries outside
 xcbal_dn dn vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 * sn's balance is gate oxide, which moves 0.4 % over corners where a MIM plate
 * moves 12 %, because the pad it matches on sp does not move; sn sits at vcm,
-* far into inversion for an lvt gate; it is 0.86 pF because the drawn sn
+* far into inversion for an lvt gate; it is 0.94 pF because the drawn sn
 * wiring adds the rest
-xcbal_sn vss sn vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=11.55 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcbal_sn vss sn vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=12.71 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 .ends

@@ -394,7 +394,7 @@ proc draw_khalba_cc_array {} {
     # ------------------------------------------------------------------
 
     # gate oxide from sn to vss, source, drain and ring tied together
-    set length 11.55
+    set length 12.71
     set half [expr {$length / 2.0}]
     set xb 118.0
     set yb [expr {$y_top - 5.155}]
@@ -407,6 +407,30 @@ proc draw_khalba_cc_array {} {
     }
     cc_drop sn $xb [expr {$yb - 5.005}]
     cc_ring_tie vss [expr {$xb - 3.0}] [expr {$yb - 5.715}]
+
+    # sp ground balance: a MIM per bit from sp to a plate that the bit's
+    # clamp holds at vss while the bit is open
+    set y_clamp [expr {$y_top - 3.0}]
+    set y_plate [expr {$y_top + 6.0}]
+    cc_rect metal5 -9.6 [expr {$y_plate - 0.8}] -8.0 [expr {$cc_pitch_y + 0.8}]
+    cc_rect metal5 -62.0 [expr {$y_plate - 0.8}] -8.0 [expr {$y_plate + 0.8}]
+    foreach bit {0 1 2 3} side {2.4 3.24 4.65 6.63} xg {-16.0 -24.0 -34.0 -48.0} {
+        set xc [expr {$xg - 0.73 - 0.22}]
+        cc_cap sp_ground$bit $side $xg $y_plate
+        cc_via via4 [expr {$xg - 0.73}] $y_plate
+        cc_fet sky130_fd_pr__nfet_01v8 sp_clamp$bit "w 0.42 l 0.15 nf 1 topc 0 botc 1" 1.58 1.68 $xc $y_clamp
+        # source to the ring, which the ring tie takes to vss
+        cc_rect metal1 [expr {$xc - 1.0}] [expr {$y_clamp + 0.0}] [expr {$xc - 0.105}] [expr {$y_clamp + 0.3}]
+        cc_via mcon [expr {$xc - 0.79}] [expr {$y_clamp + 0.15}]
+        cc_ring_tie vss [expr {$xc - 0.55}] [expr {$y_clamp - 0.925}]
+        cc_drop trim${bit}_b $xc [expr {$y_clamp - 0.215}]
+        # drain up to a finger under the plate
+        set y_via [expr {$y_plate - $side / 2.0 - 0.45}]
+        set x_d [expr {$xc + 0.22}]
+        cc_finger $x_d $y_via
+        cc_rect metal2 [expr {$x_d - 0.2}] [expr {$y_clamp + 0.1}] [expr {$x_d + 0.2}] [expr {$y_via + 0.2}]
+        cc_stripe $x_d [expr {$y_clamp + 0.0}] [expr {$y_clamp + 0.3}]
+    }
 
     # MIM from dn to vss, top plate up to the dn bus on met4
     set xm 145.0
@@ -428,7 +452,8 @@ proc draw_khalba_cc_array {} {
         set end 108.5
         if {$net eq "vss"} { set end 140.5 }
         if {$net eq "sn"}  { set end 118.5 }
-        cc_rect metal2 -30.0 [expr {$y - 0.2}] $end [expr {$y + 0.2}]
+        set start [expr {$net eq "vss" || [string match *_b $net] ? -50.0 : -30.0}]
+        cc_rect metal2 $start [expr {$y - 0.2}] $end [expr {$y + 0.2}]
     }
     foreach net {vss sn} x {107.0 107.8} {
         set y [cc_rail_y $net]
