@@ -9,7 +9,7 @@ KHALBA bridge balance, sense response to a common-mode kick on dp and dn
 .param kick      = 0.1
 .param width     = 500n
 .param c0_farad  = 2p
-.csparam t_kick  = 200e-9
+.param probe     = 0
 
 * ------------------------------------------------------------------------------
 * Supplies and control
@@ -47,7 +47,8 @@ c0 dp sp {c0_farad}
 cpad_dp dp 0 1p
 cpad_sp sp 0 1p
 
-* equalising capacitor on the lighter sense pin
+* equalising capacitor on the lighter sense pin, never below 1 fF so that
+* neither element is zero
 cequal_sp sp 0 {1f + equalise * max(imbalance, 0)}
 cequal_sn sn 0 {1f + equalise * max(-imbalance, 0)}
 
@@ -59,6 +60,9 @@ xcomparator vdd 0 clkc sense_p sense_n comp comp_b khalba_comparator
 * Ground capacitance probe
 * ------------------------------------------------------------------------------
 
+* a second bridge with its terminals held at mid-rail: probe 0 drives sp (with
+* its pad), 1 drives sn, 2 drives dn for Cc_a
+
 vprobe_vdd vdd probe_vdd 0
 vprobe_vss probe_vss 0 0
 vprobe_dp probe_dp 0 {vdd/2}
@@ -67,7 +71,6 @@ vprobe_sp probe_sp 0 dc {vdd/2} ac {probe == 0}
 vprobe_sn probe_sn 0 dc {vdd/2} ac {probe == 1}
 cprobe_pad probe_sp probe_vss 1p
 xprobe probe_vdd probe_vss probe_dp probe_dn probe_sp probe_sn trim3 trim2 trim1 trim0 khalba_cc_array
-.param probe    = 0
 
 .control
 set num_threads=1

@@ -99,7 +99,7 @@ xgc3 ground3 trim3_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.
 xcbal_dn dn vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 * sn's balance is gate oxide, which moves 0.4 % over corners where a MIM plate
 * moves 12 %, because the pad it matches on sp does not move; sn sits at vcm,
-* far into inversion for an lvt gate; it is 0.94 pF because the drawn sn
+* far into inversion for an lvt gate; it is 0.95 pF because the drawn sn
 * wiring adds the rest
 xcbal_sn vss sn vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=12.71 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
