@@ -203,7 +203,7 @@ proc draw_khalba_cc_array {} {
     # Cd tracks sit at the column edges with a vss track inside them, because
     # an open Cd bottom plate is on sn and picks up whatever its neighbour
     # carries
-    foreach column {0 1 2 3 4} x [lrange $unit_x 0 end] {
+    foreach column {0 1 2 3 4} x $unit_x {
         set order [expr {$column == 2 ? {D0 vss A0 B0 A1 B1 vss D1} : {D2 vss A2 B2 A3 B3 vss D3}}]
         for {set row 0} {$row < 9} {incr row} {
             set net  [lindex $cc_units $column $row]
@@ -230,7 +230,6 @@ proc draw_khalba_cc_array {} {
     # ------------------------------------------------------------------
 
     foreach column {0 1 2 3} x $plate_x {
-        set nets {}
         for {set row 0} {$row < 3} {incr row} {
             set bank [lindex $cc_plates $row $column]
             set y    [expr {(3 * $row + 2) * $cc_pitch_y}]
