@@ -6,7 +6,7 @@ KHALBA modulator from rest with a 3-sigma quantizer offset of each sign
 .csparam  level_db  = -40
 .param    tone_hz   = 2.03125e6
 .csparam  tone_hz   = 2.03125e6
-.csparam  discarded = 100
+.csparam  discarded = 50
 .csparam  retained  = 100
 
 * 3 sigma of the 2 mV offset budget of sense stage and comparator together

@@ -7,7 +7,7 @@ KHALBA production test mode, Cc 5% above and below C0
 
 .param fs     = 8e6
 .param code   = 8
-.param clocks = 92
+.param clocks = 56
 .csparam supply = {vdd}
 .csparam tstop  = {clocks/fs}
 .csparam fs_cs  = {fs}
@@ -41,20 +41,21 @@ rinn_below mid inn_below 1k
 * Parts: Cc_a 5% above C0, and 5% below
 * ------------------------------------------------------------------------------
 
-* Each part's C0 is built from the plates of the Cc_a bank at the reset code
-* (four 14.43 um plates and eight 4.32 um units), scaled by m, so that Cc_a
-* sits exactly 5% above or below it at every process and cap corner. An
-* analysis before the transient would stop the co-simulation, so C0 can't be
-* measured and set in the same deck.
+* Each part's C0 is built from the plates of the drawn Cc_a bank at the reset
+* code (four 14.25 um plates and eight 4.32 um units) and its drawn dn-to-sp
+* coupling of about 87 fF, scaled by m, so that Cc_a sits 5% above or below
+* it at every process and cap corner. An analysis before the transient would
+* stop the co-simulation, so C0 can't be measured and set in the same deck.
 .subckt khalba_mems_part dp sp scale=1
 rm dp mems1 5k
 lm mems1 mems2 0.358
 cm mems2 sp 17.7f
-xc0_0 sp dp sky130_fd_pr__cap_mim_m3_1 w=14.43 l=14.43 m={scale}
-xc0_1 sp dp sky130_fd_pr__cap_mim_m3_1 w=14.43 l=14.43 m={scale}
-xc0_2 sp dp sky130_fd_pr__cap_mim_m3_1 w=14.43 l=14.43 m={scale}
-xc0_3 sp dp sky130_fd_pr__cap_mim_m3_1 w=14.43 l=14.43 m={scale}
+xc0_0 sp dp sky130_fd_pr__cap_mim_m3_1 w=14.25 l=14.25 m={scale}
+xc0_1 sp dp sky130_fd_pr__cap_mim_m3_1 w=14.25 l=14.25 m={scale}
+xc0_2 sp dp sky130_fd_pr__cap_mim_m3_1 w=14.25 l=14.25 m={scale}
+xc0_3 sp dp sky130_fd_pr__cap_mim_m3_1 w=14.25 l=14.25 m={scale}
 xc0_4 sp dp sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32 m={8*scale}
+cwire sp dp {87f*scale}
 cpad_dp dp 0 1p
 cpad_sp sp 0 1p
 .ends

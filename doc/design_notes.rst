@@ -181,6 +181,43 @@ names another run.
     offset 46). With the loop connected it changes 35 and 47 times at tt and
     39 and 59 times at ss_cold, with no run longer than 5 clocks.
 
+24. **Two-stage driver, Miller form too slow.** A Miller-compensated two
+    stage with its pull-down coupled through a capacitor put the output pole
+    near 14 MHz against 5.5 pF of load, for an 11.5 MHz crossover, and the
+    coupling resistor's 120 ns time constant left a slow tail (66 ns to 1%
+    at tt). The driver now has no Miller capacitor: the output node is the
+    dominant pole and the first stage has a resistive differential load.
+
+25. **Driver CMFB without leverage.** Fed into the first stage, whose
+    diode-like loads clamp its common mode, the CMFB left the output common
+    mode 0.28 V high with negative loop gain. It now acts on the pull-down
+    mirror nodes, each with a fixed 5 uA source and an 8 uA CMFB sink.
+
+26. **Driver common-mode kick from unequal halves.** Pull-downs at six
+    times their mirror made the stage 1.5 times stronger pulling down, and
+    each DAC edge kicked the output common mode by 100 to 134 mV (extracted
+    settling 78 ns at ss_cold during the common-mode recovery). At four
+    times the kick is 10 to 48 mV over the corners.
+
+27. **Short-channel mirror ratios.** At L = 0.35 um and the output stage's
+    higher VSD the pull-ups carry 2.3 times the loads rather than the drawn
+    4/3, and the crossed copies 0.35 of a pull-up rather than 0.25. The
+    currents were set from simulation, not from the W ratios.
+
+28. **Extraction cost the driver 16 to 20 degrees.** With 25 kohm first-stage
+    loads the extracted differential margin was 54 degrees at tt and 52 at
+    ss_cold, because the first-stage and mirror nodes carried 48 to 65 fF of
+    wiring. The devices were moved next to their routing spines and the
+    loads cut to 20 kohm: 62.9, 61.7 and 67.5 degrees extracted.
+
+29. **Resistor widths and LVS.** The kit's generator draws res_high_po in
+    fixed widths only, so the 0.5 um resistors became 0.69 um segments
+    (res_high_po_0p69). LVS compares the merged length of series segments,
+    so schematic and layout segment lengths must agree.
+
+30. **Minimum metal-3 area.** Single-track metal-3 spines failed Magic's
+    met3.6 rule and were lengthened.
+
 4. Open items
 -------------
 

@@ -22,7 +22,9 @@ module khalba_testmode #(
     localparam int unsigned COUNT_BITS = $clog2(SETTLE_CYCLES + 1);
     localparam int unsigned EDGE_BITS  = $clog2(EDGES + 1);
     localparam int unsigned SUM_BITS   = $clog2(EDGES + 1) + 1;
-    localparam logic [6:0]  SEED       = 7'h01;
+    // The first eight edges from this seed come within nine LFSR steps
+    // (36 clocks); from 7'h01 they take eighteen.
+    localparam logic [6:0]  SEED       = 7'h73;
     localparam logic signed [SUM_BITS-1:0] LIMIT = SUM_BITS'(MARGIN);
 
     typedef enum logic [1:0] {IDLE, SETTLE, ACCUM, DONE} state_t;
