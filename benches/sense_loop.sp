@@ -285,6 +285,7 @@ meas ac f_unity when loop_db=0 fall=last
 meas ac ph_unity find loop_deg at=f_unity
 let ph_unity = ph_unity - 360*floor((loop_deg[0] + 180)/360)
 let pm_deg = 180 + ph_unity
+let pm_deg = pm_deg - 360*floor((pm_deg + 180)/360)
 let f_unity_mhz = f_unity/1e6
 echo "f_unity_mhz = $&f_unity_mhz"
 echo "pm_deg = $&pm_deg"
@@ -314,6 +315,7 @@ meas ac f_unity when loop_db=0 fall=last
 meas ac ph_unity find loop_deg at=f_unity
 let ph_unity = ph_unity - 360*floor((loop_deg[0] + 180)/360)
 let cm_pm_deg = 180 + ph_unity
+let cm_pm_deg = cm_pm_deg - 360*floor((cm_pm_deg + 180)/360)
 let cm_f_unity_mhz = f_unity/1e6
 echo "cm_f_unity_mhz = $&cm_f_unity_mhz"
 echo "cm_pm_deg = $&cm_pm_deg"
@@ -347,6 +349,7 @@ meas ac f_unity when loop_db=0 fall=last
 meas ac ph_unity find loop_deg at=f_unity
 let ph_unity = ph_unity - 360*floor((loop_deg[0] + 180)/360)
 let pm_test_deg = 180 + ph_unity
+let pm_test_deg = pm_test_deg - 360*floor((pm_test_deg + 180)/360)
 echo "pm_test_deg = $&pm_test_deg"
 alter iinject_p acmag=0
 alter iinject_n acmag=0

@@ -50,17 +50,17 @@ xmiller_p zero_p outp sky130_fd_pr__cap_mim_m3_1 w=7.27 l=7.27
 xmiller_n zero_n outn sky130_fd_pr__cap_mim_m3_1 w=7.27 l=7.27
 
 * output common-mode sense
-* 200 kohm a side, bypassed by 50 fF to keep the sense pole out of the CM loop
+* 200 kohm a side, bypassed by 100 fF to keep the sense pole out of the CM loop
 xsense_p outp cm_sense vss sky130_fd_pr__res_high_po w=0.35 l=200
 xsense_n outn cm_sense vss sky130_fd_pr__res_high_po w=0.35 l=200
-xbypass_p cm_sense outp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xbypass_n cm_sense outn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xbypass_p cm_sense outp sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+xbypass_n cm_sense outn sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
 
 * CMFB amplifier
 * Two nmos pairs share 5 uA sources from the load reference, which fold what
 * they leave into nfet diodes, so tail_drive carries 2.5 uA at balance. The
 * fast pair is degenerated to set the CM loop near 9 MHz. The slow pair adds
-* three times its gain below 0.4 MHz for static accuracy, through an RC
+* three times its gain below 0.2 MHz for static accuracy, through an RC
 * filter on its gate that keeps its phase out of the crossover.
 xcm_fold_a  tail_drive  load_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16
 xcm_fold_b  cm_ref      load_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16
@@ -79,7 +79,7 @@ xslow_tail  slow_source vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0
 xslow_sense tail_drive cm_slow slow_source vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xslow_ref   cm_ref     vcm     slow_source vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xslow_res   cm_sense cm_slow vss sky130_fd_pr__res_high_po w=0.35 l=400
-xslow_cap   cm_slow  vss     sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xslow_cap   cm_slow  vss     sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * start-up
 * From a cold supply ramp the pair can stay off with both outputs low, a state

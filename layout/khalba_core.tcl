@@ -362,8 +362,8 @@ proc draw_khalba_sense {} {
 
     # output common-mode sense
     set x [sense_resistor xsense_p 0.35 200 $x outp cm_sense vss]
-    set x [sense_capacitor xbypass_p 4.85 $x cm_sense outp]
-    set x [sense_capacitor xbypass_n 4.85 $x cm_sense outn]
+    set x [sense_capacitor xbypass_p 6.9 $x cm_sense outp]
+    set x [sense_capacitor xbypass_n 6.9 $x cm_sense outn]
     set x [sense_resistor xsense_n 0.35 200 $x outn cm_sense vss]
 
     # CMFB amplifier
@@ -380,7 +380,7 @@ proc draw_khalba_sense {} {
     set x [sense_mos xslow_sense $nl 4 1 1 $x tail_drive cm_slow slow_source vss]
     set x [sense_mos xslow_ref $nl 4 1 1 $x cm_ref vcm slow_source vss]
     set x [sense_resistor xslow_res 0.35 400 $x cm_sense cm_slow vss]
-    set x [sense_capacitor xslow_cap 22 $x cm_slow vss]
+    set x [sense_capacitor xslow_cap 30 $x cm_slow vss]
 
     # start-up
     set x [sense_mos xstart_copy $n 1 2 1 $x start_up cm_ref vss vss]
