@@ -102,6 +102,13 @@ save v(xabove.sense_p) v(xabove.sense_n) v(xbelow.sense_p) v(xbelow.sense_n)
 save v(xabove.dac_d) v(xbelow.dac_d) v(xabove.clkc) v(xbelow.clkc)
 tran 1n $&tstop 0 2n
 
+* final levels for the post-processor
+echo "vdd $&supply" > testmode.levels
+foreach name above1 above0 valid1 valid0 done1 done0 ea1_3 ea1_2 ea1_1 ea1_0 ea0_3 ea0_2 ea0_1 ea0_0 sa1_7 sa1_6 sa1_5 sa1_4 sa1_3 sa1_2 sa1_1 sa1_0 sa0_7 sa0_6 sa0_5 sa0_4 sa0_3 sa0_2 sa0_1 sa0_0
+  let level = v($name)[length(v($name)) - 1]
+  echo "$name $&level" >> testmode.levels
+end
+
 * sense outputs, DAC drive and comparator clock for the post-processor
 let sense_above = v(xabove.sense_p) - v(xabove.sense_n)
 let sense_below = v(xbelow.sense_p) - v(xbelow.sense_n)
@@ -113,13 +120,6 @@ linearize sense_above sense_below d_above d_below clkc_above clkc_below
 set wr_singlescale
 set wr_vecnames
 wrdata testmode.txt sense_above sense_below d_above d_below clkc_above clkc_below
-
-* final levels for the post-processor
-echo "vdd $&supply" > testmode.levels
-foreach name above1 above0 valid1 valid0 done1 done0 ea1_3 ea1_2 ea1_1 ea1_0 ea0_3 ea0_2 ea0_1 ea0_0 sa1_7 sa1_6 sa1_5 sa1_4 sa1_3 sa1_2 sa1_1 sa1_0 sa0_7 sa0_6 sa0_5 sa0_4 sa0_3 sa0_2 sa0_1 sa0_0
-  let level = v($name)[length(v($name)) - 1]
-  echo "$name $&level" >> testmode.levels
-end
 .endc
 
 .end

@@ -19,7 +19,12 @@ voltage, and a StrongARM comparator samples it on the rising clock edge. A
 kit flip-flop retimes the decision on the next rising edge and steers the DAC,
 so the NRZ pulse starts one clock after the sample. A '1' adds DAC current of
 the sign of a positive input. With the two clocks of delay this is negative
-feedback at fc.
+feedback at fc. The DAC edge is delayed by ten kit delay cells (3 to 4% of a
+clock), so that it reaches the sense output only after the comparator has
+decided. A DC loop low-passes the DAC drive (about 2 us) into a small
+auxiliary pair of the comparator, so a constant bit moves the threshold
+against itself by up to about 18 mV and a quantizer offset cannot hold the
+bitstream constant.
 
 2. Ports
 --------
@@ -57,8 +62,9 @@ rst_n    in   asynchronous reset, active low
 test_en  in   starts the sequence when asserted
 comp     in   comparator decision, captured on the falling clock edge
 prbs     out  DAC bit; a 7-bit LFSR advanced once every four clocks
-above    out  asserted when Cc sits above C0 (valid while done is high)
-done     out  asserted after the settle wait and 64 accumulated clocks
+above    out  asserted when Cc sits above C0 (meaningful while valid is high)
+valid    out  asserted with done when the sum is outside +/-4, else no decision
+done     out  asserted after the settle wait and eight correlated DAC edges
 =======  ===  ==================================================================
 
 3. Operating conditions
@@ -88,16 +94,25 @@ Currents are quiescent figures at tt from each block's bench.
 =================  ==============================================  ==========
 Subcircuit         Job                                             Current
 =================  ==============================================  ==========
-khalba_bias        10 uA reference mirror, vbp and mid-rail vcm    13.5 uA
-khalba_driver      summing driver, class-AB output, Rin 49 kohm,   114 uA
-                   Rfb 50 kohm, Cfb 0.1 pF, CMFB
-khalba_sense       TIA, Rs 1.2 kohm, Rf 100 kohm (x4 in test       80 uA
-                   mode), Rf Cf 18 ns, CMFB, start-up circuit
-khalba_comparator  StrongARM, NOR SR latch                         2.1 uA
-khalba_dac         1-bit current steering, +/-5 uA a leg           12.9 uA
-khalba_cc_array    Cc_a, Cc_b, Cd: 4 x 425 fF plus 15 x 40 fF      none
-                   units each, T-gate trim, 1 pF on dn and sn
-khalba_retime      kit flip-flops, mux and DAC switch drivers      1.3 uA
+khalba_bias        10 uA reference mirror with cascoded nmos       13.5 uA
+                   mirror, vbp and mid-rail vcm
+khalba_driver      two-stage summing driver, resistive-load first  132 uA
+                   stage, class-AB output, Rin 49 kohm, Rfb
+                   50 kohm, Cfb 0.1 pF, CMFB (drawn)
+khalba_sense       TIA, 48/2 lvt pair, Rs 1.2 kohm, Rf 100 kohm     86 uA
+                   (x4 in test mode), Rf Cf 18 ns, tail-trim
+                   CMFB, start-up circuit (drawn)
+khalba_comparator  StrongARM with lvt pair and auxiliary pair,     2.5 uA
+                   NOR SR latch
+khalba_dc_loop     600/750 kohm cross divider and 3 pF, shorted    2.6 uA
+                   in test mode
+khalba_dac         1-bit current steering, +/-5 uA a leg,          23 uA
+                   cascoded halves
+khalba_cc_array    Cc_a, Cc_b, Cd: 4 x 14.25 um plates plus 15 x   none
+                   40 fF units each, T-gate trim, sn and sp
+                   balance (drawn)
+khalba_retime      kit flip-flops, mux, ten delay cells and DAC    4.8 uA
+                   switch drivers
 =================  ==============================================  ==========
 
 5. Results
@@ -146,12 +161,18 @@ puts a sense step of its own sign after each DAC edge, and the comparator
 takes it at the next rising edge. test_en multiplies Rf by four, so the step
 survives the 62.5 ns to the sample. The correlator captures comp on the
 falling edge, half a clock after the decision, and pairs it with the direction
-of the DAC edge launched a clock earlier. After 64 clocks (about 8 edges) done
-is asserted.
+of the DAC edge launched a clock earlier. After eight edges (36 clocks from
+the seed 0x73) done is asserted. The DC loop is shorted while test_en is
+high.
 
 The sum is positive when the sense step follows the DAC edge, which happens
 when C0 exceeds Cc. above is therefore asserted for a negative sum: above = 1
-means Cc sits above C0, and the tester lowers the trim code.
+means Cc sits above C0, and the tester lowers the trim code. The LFSR stops
+after eight edges, which alternate in direction, so any part of the sense
+step that does not follow the edge direction (and a stuck comparator) sums
+to zero. A sum inside +/-4 gives no decision (valid low): the bridge is then
+within about a step of C0, or the comparator is stuck. Every entry into test
+mode restarts the LFSR from its seed.
 
 7. Run times
 ------------

@@ -113,7 +113,7 @@ the schematic unless a note names another run.
     real next stages. The margins moved by at most 14 degrees and still meet
     their rows.
 
-3. Repairs after the review of the first cut
+2. Repairs after the review of the first cut
 --------------------------------------------
 
 Each failure met while the first cut's review findings were repaired is
@@ -218,7 +218,125 @@ names another run.
 30. **Minimum metal-3 area.** Single-track metal-3 spines failed Magic's
     met3.6 rule and were lengthened.
 
-4. Open items
+31. **DAC halves off the bias corner.** The DAC's pmos halves mirrored vbp
+    with their drains 0.3 to 0.5 V from the reference's, where an L = 1 lvt
+    pmos gains about 19% per volt, and the bias block's nmos mirror ran at
+    the vbp voltage (about 8% per volt). The mirror is cascoded, with its
+    cascode gate from a resistor-fed diode stack so it cannot hold the
+    reference off at power-up, and the halves mirror their own cascoded L = 2
+    reference fed from a copy of the tail. Worst half error 0.63, 1.00 and
+    1.06% at tt, ss_cold and ff_hot (dac bench), against 10.8% and 7.7% at
+    ss_cold and ff_hot before. The DAC now draws about 23 uA, over its
+    20 uA budget.
+
+32. **Direction-free test-mode bias isolated.** The bridge_balance bench
+    holds a 0.1 V common-mode step on dp and dn at ss_cold and code 2. On the
+    first cut it gave +136 mV at the sense output, and -1.2 mV with sp and
+    sn equalised to ground, while a 10 ns kick pulse gave only -5.9 mV, so the
+    held common-mode shift through unequal ground capacitance is the path.
+    Cd's open units now clamp to sn, sn's balance is gate oxide that moves
+    0.4% over corners where MIM moves 11%, and a clamped MIM per bit on sp
+    matches the open Cd wiring on sn. The kick bias is now 9.9, 2.3 and
+    10.4 mV at ss_cold, tt and ff_hot on the extracted array (row
+    bridge_kick_bias, 15 mV).
+
+33. **Trim range used up at the cap corners.** The fixed plates are 14.25 um,
+    which counts the 87 fF of drawn dn-to-sp coupling and centres the range.
+    With 10 samples on the extracted array the code is 7 at tt, 2 at ss_cold
+    and 13 to 14 at ff_hot, and ss_cold and ff_hot keep 3.2 to 3.5% of C0 at
+    their outer ends (trim bench, range_low_pct and range_high_pct).
+
+34. **Cc array layout.** Magic's capm.11 rule keeps a MIM 1.34 um from any
+    unrelated metal 3, which set the 12.46 um column pitch. With Cd's open
+    plates clamped to sn their wiring picked up neighbouring nets and the
+    steps varied from 1.5 to 3.2%; vss shield tracks and wider bus spacing
+    bring them to 2.0 to 2.9% at ss_cold. The sp and sn metal 5 lines still
+    couple 214 fF, which sense_pm absorbs. A Tcl ``box`` with one formatted
+    argument placed every part at the origin; the coordinates are now passed
+    apart.
+
+35. **Sense loads out of headroom.** A load's VSD equals the output pfet's
+    VSG, only 0.27 V at ff_hot, so W/L 4 loads entered triode. They are now
+    W/L 18 at L = 4, biased from a copy of one tail unit so they track it.
+
+36. **Sense CMFB.** Trimming the loads left the common-mode error as the
+    trim current over the CMFB pair's transconductance, and a pmos CMFB pair
+    ran out of headroom at ss_cold. The CMFB now trims part of the tail
+    through a fast degenerated nmos pair and a slow pair behind an RC filter.
+    A lag network in the gate line had made a 40 MHz pole (43 degrees of CM
+    margin); the slow path with 1.8 pF and 100 fF bypass capacitors gives 65
+    to 71 degrees extracted. The kit scales each corner's Vt shift by device
+    w and l, so the 1 um CMFB tails spread 30 mV over corners; 2/4 tails
+    spread -4 to +3 mV.
+
+37. **Sense start-up, three failed detectors.** nfet followers lifted the
+    inputs only to 0.59 V at ss_cold; a reference-current detector lost its
+    margin when the pair tails summed to less than the fold current; a
+    cm_sense threshold missed a half-started state at ff_hot (outputs at
+    0.55 V, tail in triode). A copy of the reference-side current against a
+    pull-up at 3:1, an inverter and pfet pull-ups now start 60 of 60
+    mismatch operating points.
+
+38. **Sense layout.** Generator guard rings with metal on all four sides
+    broke the mcon and metal 1 rules at their corners and now carry metal on
+    the top side only; abutted resistor rings each carrying metal 1 broke its
+    spacing, so only the first does; via pads were narrowed for the 0.74 um
+    stub pitch on metal 3.
+
+39. **Extracted sense loop slow to solve.** With the extracted sense stage and
+    the probe copy, ngspice's operating point never converges and falls back
+    to a transient one in every analysis, so a sense_loop run takes 5 to 6
+    minutes. The sense block alone converges. The cause is not found.
+
+3. SQNR on transistors
+----------------------
+
+``make long`` runs the modulator at tt for 2048 clocks after 100, with a
+-6 dBFS tone on bin 515 (fc + 11.72 kHz), and reads the SQNR over
+fc +- 31.25 kHz with a Hann window, taking the tone as its bin and one bin
+each side. It was run before the repairs and after each of them, each run
+on the state named below (one ngspice thread, 19 to 35 minutes of CPU).
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - SQNR (dB)
+     - Tone (dBFS)
+     - Ones share
+     - Run
+   * - First cut
+     - 37.3
+     - -6.08
+     - 0.43
+     - make long on the first cut (schematic)
+   * - RV5: DAC edge behind the decision, lvt comparator pair
+     - 37.9
+     - -5.94
+     - 0.82
+     - scratch copy with the DC loop's outputs off the comparator
+   * - RV4: DC loop added
+     - 41.9
+     - -6.29
+     - 0.45
+     - make long (schematic)
+   * - RV3: two-stage class-AB driver
+     - 41.5
+     - -6.24
+     - 0.51
+     - scratch copy at the driver merge (schematic)
+   * - RV2: sp and sn balanced, trim centred, cascoded bias
+     - 34.5
+     - -6.03
+     - 0.50
+     - make long at the bridge merge (schematic, trim code 9)
+
+The DC loop recovered about 4 dB, the later DAC edge and the driver less
+than the reading's own spread (about 1.5 dB over the 14 noise bins). The
+bridge merge lost 7 dB, with the extra noise mostly in the bins just above
+the tone. The cause is not isolated yet (section 5).
+
+5. Open items
 -------------
 
 The items below are known and stay open after the first cut. Each one is

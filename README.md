@@ -16,15 +16,17 @@ The input current and the DAC current add at the driver's virtual ground. The
 driver drives the resonator and the bridge differentially, the sense amplifier
 turns the motional current into a voltage, the comparator samples it on the
 rising clock edge, and a flip-flop retimes the decision onto the DAC one clock
-later.
+later. A slow DC loop feeds the low-passed DAC drive back to a small second
+input pair of the comparator, so a quantizer offset cannot hold the bit
+constant.
 
 ```
           Rin       +--------+ dp      off-chip MEMS (Rm Lm Cm, C0)      sp +---------+   +------------+
  inp/inn --/\/\--+-->| driver |--o------------------------------------o-->|  sense  |-->| comparator |--> comp
                  |   |  Rfb   | dn  Cc_a dn->sp   Cc_b dp->sn   Cd dn->sn |  Rf, Cf |   | + SR latch |
       +-----+    |   +--------+--o------------------------------------o-->+---------+   +------------+
-      | dac |----+                                                     sn                     |
-      +-----+<-- retime: dff on clk rise | dff on clk fall, mux on test_en <-------------------+
+      | dac |----+                                                     sn          dc loop -->|aux
+      +-----+<-- retime: dff on clk rise | dff on clk fall, mux on test_en, delay <-----------+
                                              ^ prbs from khalba_testmode (LFSR, correlator) <-- comp
 ```
 
