@@ -14,7 +14,7 @@ SHORT_SETTLE := 8
 
 .PHONY: all setup typ long crossed corners testmode core pictures model logic check unit clean
 
-TOOLS    := ngspice iverilog signoff
+TOOLS    := ngspice iverilog magic signoff
 
 all: $(COSIM)/khalba_testmode.vvp $(COSIM)/khalba_testmode_short.vvp
 
@@ -45,23 +45,23 @@ $(COSIM)/khalba_testmode_short.vvp: $(RTL)
 # Simulations
 # ------------------------------------------------------------------------------
 
-typ: setup all
+typ: setup all core
 	signoff sim $(CONFIG) modulator --corner tt
 
 # 2048 clocks after 100, tone on the bin nearest fc + 10 kHz
-long: setup all
+long: setup all core
 	signoff sim $(CONFIG) modulator_long --corner tt
 
 # each block's shortest bench at the crossed corners, outside CI
 CROSSED_BENCHES := driver_loop sense_loop trim comparator dac retime startup
 CROSSED_CORNERS := ss_hot_high,ss_hot_low,ff_cold_low,ff_cold_high,ff_hot_low,ff_hot_high
 
-crossed: setup all
+crossed: setup all core
 	signoff sim runs/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) \
 	    --out $(BUILD)/crossed | tee $(BUILD)/crossed.log
 
 # fixed-seed mismatch of the comparator and the Cc array at every corner
-corners: all
+corners: all core
 	for corner in ss_cold ff_hot; do \
 	    signoff sim $(CONFIG) modulator --corner $$corner || exit 1; \
 	done
@@ -70,7 +70,7 @@ corners: all
 	    signoff sim $(CONFIG) trim --corner $$corner --samples 10 || exit 1; \
 	done
 
-testmode: all
+testmode: all core
 	for corner in $(CORNERS); do \
 	    signoff sim $(CONFIG) testmode --corner $$corner || exit 1; \
 	done

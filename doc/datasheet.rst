@@ -81,9 +81,7 @@ ss_cold  ss       1.7 V    -40 C   high
 ff_hot   ff       1.9 V    85 C    low
 =======  =======  =======  ======  ============
 
-The part's own C0 tolerance has no trim range left, because the cap corners
-of the on-chip arrays use the whole span (code 2 at ss_cold and code 15 at
-ff_hot for a 2 pF part).
+The trim's range for the part's own C0 tolerance is given in section 6.
 
 4. Blocks
 ---------
@@ -118,38 +116,87 @@ khalba_retime      kit flip-flops, mux, ten delay cells and DAC    4.8 uA
 5. Results
 ----------
 
-The results below are from the schematics, simulated with the kit's models
-at each corner by ``signoff run signoff/khalba.toml`` (start-up by
-``signoff sim signoff/khalba.toml startup --corner CORNER``). No layout is
-drawn yet, so no figure is from an extracted netlist, and the model rows are
-not built.
+The results below are from ``signoff run signoff/khalba.toml`` in ``.ci/run``
+on a clean clone, with the driver, the sense amplifier and the Cc array as
+extracted layout (capacitance only) and the other blocks as schematic, at
+each corner. Rows marked (project) are the project's own limits; the
+others are the specification's. The SQNR row is judged on the model, which
+is not built yet, and the figure given is the 2048-clock transistor run of
+``make long`` at tt.
 
-==========================================  ===========  =======  =======  =======
-Figure                                      Limit        tt       ss_cold  ff_hot
-==========================================  ===========  =======  =======  =======
-Bitstream tone, -6 dBFS input (dBFS)        -7 to -5     -6.18    -6.60    -6.23
-Peak sense output (V differential)          0.6 max      0.078    0.129    0.034
-Supply current, reference included (uA)     410 max, tt  239      223      258
-Driver phase margin (deg)                   55 min       72.8     77.7     69.8
-Driver CMFB phase margin (deg)              55 min       81.3     80.0     82.9
-Sense phase margin (deg)                    55 min       80.9     95.7     71.7
-Sense CMFB phase margin (deg)               55 min       64.6     70.7     66.8
-Feedthrough at 1.25 fc, worst sample (dB)   -40 max      -55.7    -46.7    -50.7
-Test-mode signs right, every sample         2 min        2        2        2
-Start-up settling (us)                      5 max        1.0      1.1      1.0
-==========================================  ===========  =======  =======  =======
+==============================================  ============  =======  =======  =======
+Figure                                          Limit         tt       ss_cold  ff_hot
+==============================================  ============  =======  =======  =======
+Bitstream tone, -6 dBFS input (dBFS)            -7 to -5      -5.90    -6.20    -5.93
+Peak sense output (V differential)              0.6 max       0.030    0.035    0.038
+Supply current, reference included (uA)         410 max, tt   280      250      316
+Wrong decisions over 5 mV (project)             0             0        0        0
+Start-up settling (us)                          5 max         2.0      2.1      2.0
+Bit changes in the last 31 start-up clocks      4 min         8        22       20
+Driver phase margin (deg)                       55 min        63.8     62.7     68.3
+Driver CMFB phase margin (deg)                  55 min        90.0     86.4     94.4
+Driver single-ended settling (ns, project)      60 max        31.5     35.7     32.6
+Sense phase margin (deg)                        55 min        71.2     85.6     60.7
+Sense CMFB phase margin (deg)                   55 min        65.2     70.9     65.0
+Sense common-mode error (mV, project)           20 max        0.5      6.0      17.1
+Sense residue after a DAC swap (%, project)     5 max         2.2      3.7      5.5
+Feedthrough at 1.25 fc, worst sample (dB)       -40 max       -50.0    -47.2    -46.6
+Test-mode signs right, every sample             2 min         2        2        2
+Test-mode share, worst sample (project)         0.75 min      1.00     1.00     1.00
+Bit changes from rest, 6 mV offset (project)    20 min        33       31       27
+Comparator auxiliary gain (V/V, project)        0.05 to 0.12  0.089    0.084    0.097
+Hold margin (ns, project)                       0.5 min       2.16     2.60     2.00
+Decision before DAC edge (ns, project)          0 min         1.72     0.17     0.90
+DAC half error (%, project)                     3 max         0.63     1.00     1.06
+Common-mode kick bias (mV, project)             15 max        3.4      9.5      10.4
+In-band SQNR, -6 dBFS (dB)                      45 min        41.4     --       --
+==============================================  ============  =======  =======  =======
 
 The modulator bench picks the trim code with an AC search in the deck, with
-the motional arm opened, and measures full scale at the corner from the
-driver's input legs and a replica of the DAC. The feedthrough row takes 10
-mismatch samples at each corner, the test-mode row 3. The nearest trim code
-is 7 at tt, 1 or 2 at ss_cold and 15 at ff_hot, so the trim span is used up by
-the cap corners alone.
+the motional arm opened (7, 1 and 14 at tt, ss_cold and ff_hot), and
+measures full scale at the corner from the driver's input legs and a replica
+of the DAC. The feedthrough row takes 10 mismatch samples at each corner
+(codes 7, 2 and 14 in every sample), the test-mode and offset rows 3 and 20.
+The offset of sense stage and comparator together and the sense residue at
+ff_hot miss their project rows; both are on the pending list with their
+figures.
 
 Noise is not simulated. ngspice's devices are silent in transient, and the
 estimate from .noise is not made yet.
 
-6. Test mode
+6. Drawn core
+-------------
+
+The driver, the sense amplifier and the Cc array are drawn by one Magic
+script, layout/khalba_core.tcl, with the kit's device generators
+(``make core`` writes build/gds/CELL.gds). Each passes the kit's KLayout DRC
+deck and Magic's full rules with no error, and matches its schematic in LVS
+(``signoff run signoff/CELL.toml``). The extracted netlists, capacitance
+only, replace the schematics in every bench of signoff/khalba.toml. The
+areas are signoff's bounding-box figures.
+
+================  ==========  ===============  =============================================
+Cell              Area (um2)  Wiring (fF)      Matching
+================  ==========  ===============  =============================================
+khalba_driver     10526       488              input pair common-centroid with dummies
+khalba_sense      38808       see report       input pair common-centroid with dummies, the
+                                               two feedback chains mirrored about the pair
+khalba_cc_array   28080       1881             fixed plates and units of all three banks in
+                                               one common-centroid pattern with a dummy ring
+================  ==========  ===============  =============================================
+
+The pictures below are made from the GDS by scripts/layout_png.py
+(``make pictures``).
+
+.. image:: khalba_driver.png
+.. image:: khalba_sense.png
+.. image:: khalba_cc_array.png
+
+The trim accepts a part whose C0 lies within about 3.2 to 3.5% of its
+nominal 2 pF at the cap corners (ss_cold and ff_hot), and within about 14%
+below and 19% above it at tt (trim bench, 10 samples, extracted array).
+
+7. Test mode
 ------------
 
 With test_en asserted the loop is opened. The correlator holds the DAC still
@@ -174,7 +221,7 @@ to zero. A sum inside +/-4 gives no decision (valid low): the bridge is then
 within about a step of C0, or the comparator is stuck. Every entry into test
 mode restarts the LFSR from its seed.
 
-7. Run times
+8. Run times
 ------------
 
 CPU times of one run of each bench, on one ngspice thread, are listed below.

@@ -5,7 +5,8 @@ KHALBA design notes
 ------------------
 
 Each failure met while the first cut was built is listed with its cause and
-fix. Figures are from ``signoff sim signoff/khalba.toml BENCH --corner tt`` on
+fix. Notes 2, 3, 13 and 15 describe the first cut's one-stage driver, which
+has since been replaced (notes 24 to 30). Figures are from ``signoff sim signoff/khalba.toml BENCH --corner tt`` on
 the schematic unless a note names another run.
 
 1. **Standard PMOS out of headroom.** A diode-connected pfet_01v8 needs
@@ -330,61 +331,93 @@ on the state named below (one ngspice thread, 19 to 35 minutes of CPU).
      - -6.03
      - 0.50
      - make long at the bridge merge (schematic, trim code 9)
+   * - All repairs, with the sense stage of RV8; driver, sense stage and Cc
+       array extracted
+     - 41.4
+     - -6.07
+     - 0.51
+     - make long (extracted, trim code 7)
 
-The DC loop recovered about 4 dB, the later DAC edge and the driver less
+The DC loop recovered about 4 dB, and the later DAC edge and the driver less
 than the reading's own spread (about 1.5 dB over the 14 noise bins). The
-bridge merge lost 7 dB, with the extra noise mostly in the bins just above
-the tone. The cause is not isolated yet (section 5).
+bridge merge read 7 dB lower on the schematic bridge, which lacks the drawn
+coupling the fixed part now counts on, so its code 9 is not the drawn
+bridge's code 7. Its extra noise sat in the bins just above the tone. The
+finished design with the extracted blocks reads 41.4 dB, 4.1 dB over the
+first cut and still under the 45 dB row; the model must show which loss
+holds the rest back.
+
+4. Crossed corners
+------------------
+
+Each block's shortest bench was run once at six crossed corners
+(runs/crossed.toml, ``make crossed``): ss at 85 C and 1.9 V, ff at -40 C and
+1.7 V and ff at 85 C and 1.7 V, each with the resistors and capacitors at the
+high and at the low corner. These runs used the schematics, without the
+layout keys that the configuration now has, and ran beside other jobs; the
+results are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Result
+   * - driver_loop
+     - Every row holds at all six: margin 75.8 to 82.8 degrees, CMFB margin
+       95.4 to 100.8, settling 19.7 to 41.7 ns, 126 to 152 uA.
+   * - sense_loop
+     - Margins 61.6 to 89.6 degrees and CMFB margins 67.7 to 78.2 at the
+       four crossings that ran. The output common-mode error reads 20.9 mV
+       at ff_cold_low, over the 20 mV row, and 17.4 to 17.6 mV at three
+       others. Not yet mended; listed as pending. The two ff_hot crossings
+       were stopped unfinished.
+   * - trim
+     - Feedthrough under -49 dB at all six. At the three low-cap crossings
+       the code runs out (15, leaving +1.7%), because the schematic array
+       lacks the 87 fF of drawn coupling that the fixed part counts on; the
+       extracted array keeps 3.2% at ff_hot. To be run again on the
+       extracted array.
+   * - comparator
+     - aux_gain 0.087 to 0.095 V/V, decisions right, 2.2 to 2.8 ns.
+   * - dac
+     - Worst half error 0.51 to 0.93%, 22.7 to 23.2 uA.
+   * - startup
+     - Settles in 1.6 to 2.4 us with 14 to 20 bit changes at five
+       crossings; ff_cold_low timed out at 3 minutes under load.
+   * - retime
+     - Timed out at 5 minutes at all six under load; not measured.
 
 5. Open items
 -------------
 
-The items below are known and stay open after the first cut. Each one is
-also on the pending list where it affects a row.
+The items below are known and stay open. Each one that affects a row is also
+on the pending list, with its figure.
 
-- The sense stage's input offset is 2.08 mV sigma and the comparator's
-  1.28 mV, about 2.4 mV together against the 2 mV budget (``signoff sim
-  signoff/khalba.toml sense_offset --corner tt --samples 30`` and
-  ``comparator --corner tt --samples 12``). The pair needs about four times
-  its area, with the CMFB loop
-  checked again afterwards.
-- The DAC's PMOS halves are 10.7% low at ss_cold and 7.7% high at ff_hot
-  while the tail holds within 2%. The nmos mirror in khalba_bias runs at a
-  drain voltage of vbp against 0.67 V at its diode, so the PMOS reference
-  moves with the corner. The common-mode residue of +/-0.4 uA is absorbed by
-  the driver's CMFB loop. A cascoded bias mirror is planned with the corners.
-- The driver settles a full DAC swap to 1% in 60.3 ns at ss_cold, just over
-  the 60 ns budget. It slews: the summing nodes swing 0.30 V and steer the
-  input pair fully for about 30 ns. More class-AB peak current is the fix.
-- One clock after a DAC step the sense output still holds 18.3% of its peak
-  at ss_cold (24.1% with the motional arm open, code 5). The driver's slow,
-  asymmetric edge and its 0.1 V common-mode kick meet a bridge whose sn side
-  has more capacitance to ground than sp (the off trim units hang from sn
-  twice, and the on-chip balance moves with the cap corner while the pad
-  does not). The model must carry this direct path.
-- The sense stage's output common mode sits 13 mV above vcm at tt, 29 mV at
-  ss_cold and 55 mV at ff_hot. The error is the load current imbalance over
-  the CMFB transconductance, about 70 mV per uA, so a CMFB amplifier with more
-  gain is needed.
-- The test mode has little margin at ss_cold. In ``signoff run`` one of
-  three samples summed only -1 for the part with Cc 5% above C0, though its
-  sign was right. The same sample was rerun by ``signoff sim
-  signoff/khalba.toml testmode --corner ss_cold --samples 2`` with a
-  temporary dump of the sense outputs, which the committed bench does not
-  keep. At the samples after DAC edges it shows a bias of about +90 mV after
-  edges of either direction, plus +49 mV of resonator ringing, which every
-  edge sample meets at the same phase. After a rising edge the part above C0
-  therefore read +26 mV where -145 mV was expected. The likely source of the
-  direction-free bias, inferred and not yet isolated by a run, is the
-  driver's common-mode kick converted to a differential signal by unequal
-  ground capacitance on sp and sn: the off trim units of Cc_b and Cd both
-  hang from sn (630 fF at code 8 and ss_cold against 315 fF on sp), and the
-  on-chip 1 pF balance moves with the cap corner while the pad does not.
-  A fourth, ground-only bank on sp (or floating off units) and a smaller
-  common-mode kick are the fixes to try with the corners.
-- The trim search in the modulator bench ranks codes by the sense output and
-  chose code 8 at tt, where the trim bench's residual ranks code 7 first
-  (+0.84% against -1.25%). Both are within one step of C0.
-- From rest with a constant bit, a 6 mV quantizer offset holds the bitstream
-  constant at -40 dBFS at the band edge (review case R1, worked by hand). No
-  project bench has run the case yet, and no fix is in the circuit.
+- The 45 dB SQNR row waits for the model. On transistors the finished design
+  reads 41.4 dB at tt over 2048 clocks (section 3).
+- The driver's DC loop gain is still 27 to 32 dB, and its input pair is more
+  than 90% steered for about 9.5 ns after each DAC edge (driver_loop, tt).
+  The output stage now supplies the edge current and the settling meets its
+  budget, but more first-stage gain cost extracted phase margin (25 kohm
+  loads gave 52 degrees). Cfb of 0.15 pF would cut the steering to 7 ns at
+  the cost of 49 ns settling at ss_cold.
+- The driver draws 165 uA at ff_hot against its 150 uA budget (132 uA at tt,
+  where the budget applies), and the DAC about 23 uA against 20 uA.
+- The comparator's latch pfets (2/0.5 lvt) carry about 10.9 mV of Vt sigma
+  each, which dominates the offset of sense stage and comparator together
+  at ff_hot. Larger latch devices slow the decision, which the DAC-edge
+  delay must then cover; not yet tried.
+- The sense residue one clock after a DAC swap depends on the driver's edge
+  and the bridge balance; see the pending list for the corners where it is
+  over 5%.
+- The sense amplifier is drawn as one 647 um row with separate dummy
+  instances; a folded floorplan would be shorter and let the dummies abut.
+- The test-mode bench's part C0 is built from the Cc_a plates plus the
+  87 fF of drawn coupling as an ideal capacitor, so it tracks the MIM corner
+  but not the extraction of the wiring.
+- ngspice's KLU solver ran a 16-clock extracted test-mode deck in 146 s
+  against 197 s with the default solver and the same time points. The
+  benches still use the default solver, because a change of solver moves
+  every figure and was not rerun.
+- The crossed corners are to be run again on the extracted blocks (section
+  4).

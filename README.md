@@ -32,35 +32,45 @@ constant.
 
 ## Results
 
-The figures below come from the whole modulator and its blocks on transistors,
-simulated from the schematics (no layout is drawn yet). They were made by
-`signoff run signoff/khalba.toml`, except the start-up row, which comes from
-`signoff sim signoff/khalba.toml startup --corner CORNER`.
-Limits are the specification's, except the start-up row, which is the
-project's own.
+The figures below come from the whole modulator and its blocks on
+transistors, with the driver, the sense amplifier and the Cc array as
+extracted layout (capacitance only) and every other block as schematic.
+They were made by `signoff run signoff/khalba.toml` in `.ci/run` on a clean
+clone; the SQNR row by `make long`. Limits are the specification's, except
+the rows marked (project), which are the project's own. Every missed row is
+on the pending list with its figure.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Bitstream tone at -6 dBFS (dBFS) | -7 to -5 | -6.18 | -6.60 | -6.23 | modulator |
-| Peak sense output (V diff) | at most 0.6 | 0.078 | 0.129 | 0.034 | modulator |
-| Supply current (uA) | at most 410 at tt | 239 | 223 | 258 | modulator |
-| Trim code chosen in the deck | | 8 | 2 | 15 | modulator |
-| Driver phase margin (deg) | at least 55 | 72.8 | 77.7 | 69.8 | driver_loop |
-| Driver CMFB phase margin (deg) | at least 55 | 81.3 | 80.0 | 82.9 | driver_loop |
-| Driver DAC-step settling to 1% (ns) | budget 60 | 46.9 | 60.3 | 37.5 | driver_loop |
-| Sense phase margin (deg) | at least 55 | 80.9 | 95.7 | 71.7 | sense_loop |
-| Sense CMFB phase margin (deg) | at least 55 | 64.6 | 70.7 | 66.8 | sense_loop |
-| Sense Rf Cf (ns) | budget 18, 26 at ss_cold | 18.1 | 23.1 | 15.8 | sense_loop |
-| Feedthrough at 1.25 fc, worst of 10 samples (dB) | at most -40 | -55.7 | -46.7 | -50.7 | trim |
+| Bitstream tone at -6 dBFS (dBFS) | -7 to -5 | -5.90 | -6.20 | -5.93 | modulator |
+| Peak sense output (V diff) | at most 0.6 | 0.030 | 0.035 | 0.038 | modulator |
+| Supply current (uA) | at most 410 at tt | 280 | 250 | 316 | modulator |
+| Wrong decisions over 5 mV (project) | 0 | 0 | 0 | 0 | modulator |
+| Ones share of the bitstream | | 0.515 | 0.515 | 0.500 | modulator |
+| Trim code chosen in the deck | | 7 | 1 | 14 | modulator |
+| Start-up settling (us) | at most 5 | 2.0 | 2.1 | 2.0 | startup |
+| Driver phase margin (deg) | at least 55 | 63.8 | 62.7 | 68.3 | driver_loop |
+| Driver CMFB phase margin (deg) | at least 55 | 90.0 | 86.4 | 94.4 | driver_loop |
+| Driver single-ended settling (ns, project) | at most 60 | 31.5 | 35.7 | 32.6 | driver_loop |
+| Sense phase margin (deg) | at least 55 | | 85.6 | 60.7 | sense_loop |
+| Sense CMFB phase margin (deg) | at least 55 | | 70.9 | 65.0 | sense_loop |
+| Sense common-mode error (mV, project) | at most 20 | | 6.0 | 17.1 | sense_loop |
+| Sense residue one clock after a DAC swap (%, project) | at most 5 | | 3.7 | 5.5 | sense_loop |
+| Feedthrough at 1.25 fc, worst of 10 samples (dB) | at most -40 | -50.0 | -47.2 | -46.6 | trim |
+| Trim code, every sample | | 7 | 2 | 14 | trim |
 | Test-mode signs right, each of 3 samples | at least 2 | 2 | 2 | 2 | testmode |
-| Start-up settling (us) | at most 5 | 1.0 | 1.1 | 1.0 | startup |
-| In-band SQNR at -6 dBFS (dB) | at least 45 | not built | not built | not built | model |
+| Test-mode share of edges the right way, worst sample (project) | at least 0.75 | 1.00 | 1.00 | 1.00 | testmode |
+| Test-mode direction-free bias, worst sample (mV) | | 36.7 | 36.5 | 31.3 | testmode |
+| DC loop gain of the comparator's auxiliary pair (V/V, project) | 0.05 to 0.12 | 0.089 | 0.084 | 0.097 | comparator |
+| DAC half error (%, project) | at most 3 | 0.63 | 1.00 | 1.06 | dac |
+| Bit changes from rest with a 6 mV offset (project) | at least 20 | 33 | 31 | 27 | offset_start |
+| Offset of sense stage and comparator, sigma of 20 (mV, project) | at most 2 | 2.91 | | | sense_offset |
+| Hold margin, clk to comparator output (ns, project) | at least 0.5 | 2.16 | 2.60 | 2.00 | retime |
+| Decision settled before the DAC edge (ns, project) | at least 0 | 1.72 | 0.17 | 0.90 | retime |
+| In-band SQNR at -6 dBFS, 2048 clocks (dB) | at least 45 (model) | 41.4 | not run | not run | make long |
 
-The real-number model, the agreement bench, the correlator's own bench, reset
-test and OpenROAD flow, and the drawn core are not built yet. They are listed
-in `signoff/pending` with every row that is not met, and CI prints that list.
-The 45 dB SQNR row is expected to stay unmet with a second-order loop (see
-doc/design_review.rst, finding DR1).
+The SQNR row is judged on the model, which is not built yet; the figure
+above is the transistor run that the model must match.
 
 ## Set-up and commands
 
@@ -71,28 +81,37 @@ The project needs these tools, found on the PATH:
 | `signoff` | the project's sign-off; its last line is the verdict, and only `SIGNOFF PASS` is signed off (`SIGNOFF OPEN` means that everything that failed is on the pending list) |
 | ngspice 45 with XSPICE and the Icarus co-simulation library (`ivlng`) | every bench |
 | Icarus Verilog 13 | the test-mode correlator, co-simulated |
+| Magic, with the kit's technology files | the drawn core |
+| KLayout (Python module) | layout pictures for the datasheet |
 | Python 3 with NumPy and pytest | measurements and their tests |
-| SKY130A under `$PDK_ROOT` | device models and standard cells |
+| SKY130A under `$PDK_ROOT` | device models, standard cells and layout rules |
 
 On a fresh machine, each of these two commands does all the set-up it needs
-(Python packages from `requirements.txt`, the co-simulation build) and then
-runs:
+(Python packages from `requirements.txt`, the co-simulation build, the drawn
+core) and then runs:
 
 ```
 make typ      # the whole modulator at typical, 1.8 V, 27 C, 300 clocks
-make check    # unit tests, then signoff run on every row, then the pending list
+make check    # unit tests, the drawn core, signoff run on every configuration in signoff/, the pending list
 ```
 
-`.ci/run` calls `make check`. Other targets are `make corners` (modulator at
-the slow and fast corners, and the comparator and the trim bench under
-fixed-seed mismatch at every corner) and
-`make testmode` (production test at every corner). `make core` and
-`make model` are not built yet and fail with a plain message.
+`.ci/run` calls `make check`. Other targets are listed below.
+
+| Target | Runs |
+|---|---|
+| `make corners` | the modulator at ss_cold and ff_hot, and the comparator and trim benches under fixed-seed mismatch at every corner |
+| `make testmode` | the production test at every corner |
+| `make long` | the modulator at tt for 2048 clocks after 100, SQNR with the tone on an FFT bin |
+| `make crossed` | each block's shortest bench at six crossed corners (runs/crossed.toml), outside CI |
+| `make core` | the drawn driver, sense amplifier and Cc array, as build/gds/CELL.gds |
+| `make pictures` | doc/CELL.png from each drawn cell |
+
+`make model` is not built yet and fails with a plain message.
 
 ## Documents
 
 | Document | Contents |
 |---|---|
-| doc/datasheet.rst | ports, operating conditions, blocks, results, test mode, run times |
+| doc/datasheet.rst | ports, operating conditions, blocks, results, drawn core, test mode, run times |
 | doc/design_review.rst | the review of the architecture, with each finding's test or run |
-| doc/design_notes.rst | each design failure with its cause and fix, and the open items |
+| doc/design_notes.rst | each design failure with its cause and fix, the SQNR runs, the crossed corners and the open items |
