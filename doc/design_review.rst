@@ -182,9 +182,10 @@ following table. Figures of the fixes are in the design notes, section 3.
        +110 to +125 mV whatever the edge direction, and the sense output
        held 24% of a DAC swap one clock later with the motional arm open.
      - blocks testmode_sign, costs SQNR
-     - The path is isolated by the bridge_balance bench. sp and sn are
-       balanced to ground at every code and corner, and the driver's
-       common-mode kick is cut (RV3).
+     - The path is isolated by the bridge_balance bench: a held common-mode
+       shift through unequal ground capacitance. sp and sn are balanced to
+       ground at every code and corner, and the driver's common-mode kick
+       is cut (RV3). The bias over the correlated edges is now 29 to 37 mV.
      - testmode bench prints bias_mv; sense_loop row sense_residue (5% at
        every corner); trim bench prints balance_ff
    * - RV3
@@ -214,8 +215,8 @@ following table. Figures of the fixes are in the design notes, section 3.
        the comparator, clocked at 0.7 ns, was still integrating, and its
        standard-Vt pair slowed sharply below 0.8 V of common mode.
      - costs function and SQNR
-     - Ten kit delay cells put the DAC edge 4 to 5 ns after clk, behind the
-       decision, at a loop-delay cost of 3 to 4%. The comparator's input
+     - Ten kit delay cells put the DAC edge 3.4 to 4.4 ns after clk, behind
+       the decision, at a loop-delay cost of 3 to 4%. The comparator's input
        pair is lvt.
      - modulator prints wrong_decisions (row, zero at every corner); retime
        rows hold_margin and decision_lead
@@ -240,8 +241,12 @@ following table. Figures of the fixes are in the design notes, section 3.
        2 mV budget together; sense output common mode 55 mV high at ff_hot;
        DAC halves 10.7% low at ss_cold and 7.7% high at ff_hot.
      - costs margin
-     - A larger sense pair, more CMFB gain, a cascoded bias mirror.
-     - rows offset_sigma, sense_cm_error, dac_halves at every corner
+     - A larger sense pair, more CMFB gain, a cascoded bias mirror. The
+       sense stage alone is now about 0.7 mV, but the lvt comparator pair
+       taken for RV5 raised the two together to 2.91 mV at tt, so
+       offset_sigma is missed and pending.
+     - rows offset_sigma (pending), sense_cm_error, dac_halves at every
+       corner
    * - RV9
      - comparator, dac, retime and sense_offset had no rows, so sign-off
        never ran them; sense_loop loaded the sense stage with a comparator
