@@ -382,10 +382,15 @@ results are given below.
    * - dac
      - Worst half error 0.51 to 0.93%, 22.7 to 23.2 uA.
    * - startup
-     - Settles in 1.6 to 2.4 us with 14 to 20 bit changes at five
-       crossings; ff_cold_low timed out at 3 minutes under load.
+     - Settles in 1.6 to 2.4 us with 14 to 20 bit changes at all six;
+       ff_cold_low timed out at 3 minutes under load and was run again alone
+       with the drawn blocks extracted (1.75 us, 14 changes).
    * - retime
-     - Timed out at 5 minutes at all six under load; not measured.
+     - Timed out at 5 minutes at all six under load, then run again alone
+       (``signoff sim runs/crossed.toml retime``): no decision or bit
+       errors, hold margin 1.9 to 2.4 ns, decision settled 0.12 to 1.82 ns
+       before the DAC edge. The two ss crossings at 85 C are the thinnest
+       (0.12 and 0.15 ns).
 
 5. Open items
 -------------
