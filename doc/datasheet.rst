@@ -224,26 +224,29 @@ mode restarts the LFSR from its seed.
 8. Run times
 ------------
 
-CPU times of one run of each bench, on one ngspice thread, are listed below.
-The bench's ``minutes`` in signoff/khalba.toml is set from them with margin.
+The wall times of the runs of the last clean-clone ``.ci/run`` are listed
+below, each run on one ngspice thread with up to eight runs at once, so they
+are close to CPU times. A bench's ``minutes`` in signoff/khalba.toml is set
+from them with margin for a loaded machine.
 
-============  ===========  =================  =======
-Bench         Corner       CPU time           minutes
-============  ===========  =================  =======
-modulator     tt           about 200 s        12
-modulator     ss_cold      197 s              12
-modulator     ff_hot       168 s              12
-testmode      tt           285 s (two parts)  15
-startup       tt           51 s               3
-sense_loop    tt           77 s               5
-driver_loop   tt           45 s               4
-trim          tt           20 s a sample      2
-retime        tt           92 s               5
-comparator    tt           24 s               3
-sense_offset  tt           1 s a sample       1
-dac           tt           12 s               2
-============  ===========  =================  =======
+==============  =====  ================  =======
+Bench           Runs   Wall time a run   minutes
+==============  =====  ================  =======
+modulator       3      945 to 1020 s     30
+offset_start    3      478 to 591 s      30
+testmode        9      573 to 673 s      40
+sense_loop      3      533 to 570 s      25
+driver_loop     3      333 to 402 s      8
+startup         3      309 to 354 s      8
+retime          3      168 to 173 s      10
+comparator      3      43 to 46 s        5
+bridge_balance  3      37 to 48 s        10
+trim            30     29 to 61 s        6
+dac             3      12 to 21 s        4
+==============  =====  ================  =======
 
-The last ``.ci/run`` on a clean clone took 14.7 minutes on 8 cores. Its
-``signoff run`` spent 794 s on the rows (21 bench runs and 30 samples of the
-trim bench) and 79 s on the planted fault's 30 trim runs.
+The whole ``.ci/run`` took about 50 minutes on 8 cores, over the 30-minute
+aim. The extracted netlists cost about 1.6 times the schematics' time per
+time point, and the test-mode runs carry two whole modulators with the
+correlator co-simulated. ``make long`` takes about 60 CPU minutes with the
+extracted blocks.

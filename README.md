@@ -52,10 +52,10 @@ on the pending list with its figure.
 | Driver phase margin (deg) | at least 55 | 63.8 | 62.7 | 68.3 | driver_loop |
 | Driver CMFB phase margin (deg) | at least 55 | 90.0 | 86.4 | 94.4 | driver_loop |
 | Driver single-ended settling (ns, project) | at most 60 | 31.5 | 35.7 | 32.6 | driver_loop |
-| Sense phase margin (deg) | at least 55 | | 85.6 | 60.7 | sense_loop |
-| Sense CMFB phase margin (deg) | at least 55 | | 70.9 | 65.0 | sense_loop |
-| Sense common-mode error (mV, project) | at most 20 | | 6.0 | 17.1 | sense_loop |
-| Sense residue one clock after a DAC swap (%, project) | at most 5 | | 3.7 | 5.5 | sense_loop |
+| Sense phase margin (deg) | at least 55 | 71.2 | 85.6 | 60.7 | sense_loop |
+| Sense CMFB phase margin (deg) | at least 55 | 65.2 | 70.9 | 65.0 | sense_loop |
+| Sense common-mode error (mV, project) | at most 20 | 0.5 | 6.0 | 17.1 | sense_loop |
+| Sense residue one clock after a DAC swap (%, project) | at most 5 | 2.2 | 3.7 | 5.5 | sense_loop |
 | Feedthrough at 1.25 fc, worst of 10 samples (dB) | at most -40 | -50.0 | -47.2 | -46.6 | trim |
 | Trim code, every sample | | 7 | 2 | 14 | trim |
 | Test-mode signs right, each of 3 samples | at least 2 | 2 | 2 | 2 | testmode |
