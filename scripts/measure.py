@@ -248,6 +248,7 @@ def offset_start(folder):
 
 
 def modulator(folder):
+    """Parameters, retained bits and figures of a whole-modulator run."""
     params = read_params(folder / "modulator.params", ["fs", "fin", "vdd", "tstart", "clocks", "delay"])
     table = read_table(folder / "modulator.txt")
     for name in ("sense", "comp", "clkc", "aux"):
@@ -272,26 +273,22 @@ def modulator(folder):
     # past that shift as well as the margin.
     margin = WRONG_MARGIN_V + AUX_GAIN_MAX * np.abs(sample(time, table["aux"], edges))
 
-    return {
+    figures = {
         "tone_dbfs": tone_dbfs(bits, params["fin"], params["fs"]),
         "sense_peak_v": peak_abs(table["sense"][window]),
         "ones_share": float(np.mean(bits > 0)),
         "wrong_decisions": wrong_decisions(sense_at_edges, decisions, margin),
-        "bits": bits,
     }
+    return params, bits, figures
 
 
 def modulator_short(folder):
-    figures = modulator(folder)
-    del figures["bits"]
-    return figures
+    return modulator(folder)[2]
 
 
 def modulator_long(folder):
-    figures = modulator(folder)
-    params = read_params(folder / "modulator.params", ["fs", "fin"])
-    figures["sqnr_db"] = sqnr_db(figures.pop("bits"), params["fin"], params["fs"],
-                                 params["fs"] / 4, BAND_HZ / 2)
+    params, bits, figures = modulator(folder)
+    figures["sqnr_db"] = sqnr_db(bits, params["fin"], params["fs"], params["fs"] / 4, BAND_HZ / 2)
     return figures
 
 

@@ -226,7 +226,7 @@ def test_wrong_decisions_allow_for_the_dc_loop_shift(tmp_path):
 def test_modulator_run_ignores_sense_before_the_window(tmp_path):
     bits = first_order_bits(0.5, 200)
     write_run(tmp_path, bits, lambda t: np.where(t < 5e-6, 0.5, 0.02))
-    assert measure.modulator(tmp_path)["sense_peak_v"] == pytest.approx(0.02)
+    assert measure.modulator_short(tmp_path)["sense_peak_v"] == pytest.approx(0.02)
 
 
 def test_modulator_run_missing_or_garbled_input_fails(tmp_path):
