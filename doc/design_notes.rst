@@ -289,6 +289,18 @@ names another run.
     to a transient one in every analysis, so a sense_loop run takes 5 to 6
     minutes. The sense block alone converges. The cause is not found.
 
+40. **Test-mode levels written empty.** The testmode deck first wrote the
+    final correlator levels after ``linearize``, which makes a new plot that
+    holds only the linearized vectors, so every level was empty and the
+    post-processor refused the run. The levels are now written before the
+    waveforms are linearized.
+
+41. **Time-outs under load.** With other jobs beside a full sign-off run,
+    the extracted modulator (15 minutes), sense_loop (12) and the short
+    benches ran past their ``minutes`` and gave no value. The limits were set
+    again from the clean-clone run's wall times with margin for a loaded
+    machine (datasheet, section 8).
+
 3. SQNR on transistors
 ----------------------
 
