@@ -12,9 +12,9 @@ CORNERS  := tt ss_cold ff_hot
 # test-mode runs on transistors shorten the settle wait
 SHORT_SETTLE := 8
 
-.PHONY: all setup typ long crossed corners testmode core pictures model logic check unit clean
+.PHONY: all setup typ long noise plots crossed corners testmode core pictures model agreement logic flow check unit clean
 
-TOOLS    := ngspice iverilog magic signoff
+TOOLS    := ngspice iverilog verilator yosys openroad magic klayout signoff
 
 all: $(COSIM)/khalba_testmode.vvp $(COSIM)/khalba_testmode_short.vvp
 
@@ -51,6 +51,28 @@ typ: setup all core
 # 2048 clocks after 100, tone on the bin nearest fc + 10 kHz
 long: setup all core
 	signoff sim $(CONFIG) modulator_long --corner tt
+
+# in-band noise from .noise, loop open, at tt
+noise: setup core
+	signoff sim $(CONFIG) noise --corner tt
+
+# loop gains, model curves and the correlator sweep into build/plots, then doc/*.png
+PLOTS := $(BUILD)/plots
+
+plots: setup all core
+	signoff sim $(CONFIG) driver_loop --corner tt,ss_cold,ff_hot --out $(PLOTS)/driver_loop
+	signoff sim $(CONFIG) sense_loop --corner tt,ss_cold,ff_hot --out $(PLOTS)/sense_loop
+	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot --out $(PLOTS)/model
+	for corner in $(CORNERS); do \
+	    $(PYTHON) scripts/model.py --curve $(PLOTS)/model/spec/model/$$corner || exit 1; \
+	done
+	$(PYTHON) scripts/correlator_sweep.py $(PLOTS)/correlator/spec/correlator/tt \
+	    --params $(PLOTS)/model/spec/model/tt/model.params
+	$(PYTHON) scripts/plots.py driver_loop $(PLOTS)/driver_loop
+	$(PYTHON) scripts/plots.py sense_loop $(PLOTS)/sense_loop
+	$(PYTHON) scripts/plots.py spectrum $(PLOTS)/model --bench model
+	$(PYTHON) scripts/plots.py sqnr $(PLOTS)/model --bench model
+	$(PYTHON) scripts/plots.py correlator $(PLOTS)/correlator --bench correlator
 
 # each block's shortest bench at the crossed corners, outside CI
 CROSSED_BENCHES := driver_loop sense_loop trim comparator dac retime startup
@@ -97,9 +119,25 @@ pictures: core
 	    klayout -zz -r scripts/layout_png.py -rd gds=$(GDS)/$$cell.gds -rd png=doc/$$cell.png || exit 1; \
 	done
 
-model logic:
-	@echo "make $@: not built yet (see signoff/pending)" >&2
-	@exit 1
+# real-number model: block runs, SQNR and stable range at every corner
+model: setup core
+	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot --out $(BUILD)/model
+
+# the model against the make typ modulator on transistors, at tt
+agreement: setup all core
+	signoff sim $(CONFIG) agreement --corner tt --out $(BUILD)/agreement
+
+# ------------------------------------------------------------------------------
+# Test-mode logic
+# ------------------------------------------------------------------------------
+
+# correlator bench around the model, and the reset test
+logic:
+	sh scripts/logic.sh
+
+# OpenROAD flow of khalba_testmode, timed at its slow and fast corners
+flow:
+	sh scripts/flow.sh
 
 # ------------------------------------------------------------------------------
 # Checks
@@ -107,11 +145,25 @@ model logic:
 
 # every configuration is signed off, the pending list is printed whatever
 # the verdicts, and then any FAIL or ERROR fails the check
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# The drawn blocks' own configurations run beside the main one on a core each,
+# so their DRC, LVS and loop-gain runs overlap its long transients.
+DRAWN_CONFIGS := $(DRAWN:%=signoff/%.toml)
+CONFIGS       := $(filter-out %.limits.toml $(CONFIG) $(DRAWN_CONFIGS),$(wildcard signoff/*.toml))
 
 check: setup unit all core
-	@status=0; for config in $(CONFIGS); do \
+	@mkdir -p $(BUILD)
+	@status=0; pids=""; \
+	for config in $(DRAWN_CONFIGS); do \
+	    signoff run $$config -j 1 > $(BUILD)/$$(basename $$config .toml).signoff.log 2>&1 & \
+	    pids="$$pids $$!"; \
+	done; \
+	signoff run $(CONFIG) || status=1; \
+	for config in $(CONFIGS); do \
 	    signoff run $$config || status=1; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(DRAWN_CONFIGS); do \
+	    echo "== signoff run $$config"; cat $(BUILD)/$$(basename $$config .toml).signoff.log; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 

@@ -12,6 +12,9 @@
 .param motion  = 1
 .csparam supply = {vdd}
 
+* KLU cuts the whole-modulator transients by about a quarter
+.option klu
+
 * ------------------------------------------------------------------------------
 * Supplies and reference
 * ------------------------------------------------------------------------------

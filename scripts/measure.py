@@ -25,8 +25,12 @@ class MeasureError(Exception):
 # Input files
 # ------------------------------------------------------------------------------
 
-def read_table(path):
-    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+def read_table(path, increasing=True):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+
+    The first column must increase unless increasing is False (a DC sweep
+    may run downwards).
+    """
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
@@ -47,7 +51,7 @@ def read_table(path):
         raise MeasureError(f"{path}: non-finite value")
     table = {name: data[:, index] for index, name in enumerate(names)}
     time = table[names[0]]
-    if np.any(np.diff(time) <= 0):
+    if increasing and np.any(np.diff(time) <= 0):
         raise MeasureError(f"{path}: time is not increasing")
     return table
 

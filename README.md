@@ -80,10 +80,12 @@ The project needs these tools, found on the PATH:
 |---|---|
 | `signoff` | the project's sign-off; its last line is the verdict, and only `SIGNOFF PASS` is signed off (`SIGNOFF OPEN` means that everything that failed is on the pending list) |
 | ngspice 45 with XSPICE and the Icarus co-simulation library (`ivlng`) | every bench |
-| Icarus Verilog 13 | the test-mode correlator, co-simulated |
+| Icarus Verilog 13 | the test-mode correlator, co-simulated, its bench and reset test |
+| Verilator 5 | the real-number model's tone runs |
+| OpenROAD-flow-scripts under `$FLOW_HOME`, with OpenROAD and Yosys | the correlator's place and route, timed at the slow and fast corners |
 | Magic, with the kit's technology files | the drawn core |
 | KLayout (Python module) | layout pictures for the datasheet |
-| Python 3 with NumPy and pytest | measurements and their tests |
+| Python 3 with NumPy, matplotlib and pytest | measurements, plots and their tests |
 | SKY130A under `$PDK_ROOT` | device models, standard cells and layout rules |
 
 On a fresh machine, each of these two commands does all the set-up it needs
@@ -95,18 +97,23 @@ make typ      # the whole modulator at typical, 1.8 V, 27 C, 300 clocks
 make check    # unit tests, the drawn core, signoff run on every configuration in signoff/, the pending list
 ```
 
-`.ci/run` calls `make check`. Other targets are listed below.
+`.ci/run` calls `make check`. The drawn blocks' own configurations run beside
+the main one, on a core each. Other targets are listed below.
 
 | Target | Runs |
 |---|---|
+| `make model` | the block runs and the real-number model at tt, ss_cold and ff_hot: SQNR, stable range, the band-edge tone under an offset |
+| `make agreement` | the make typ modulator and the model with the same tone, trim code and window, at tt |
+| `make logic` | the correlator's self-checking bench around the model, and its reset test |
+| `make flow` | the stock OpenROAD flow on the correlator, timed at the slow and fast corners |
 | `make corners` | the modulator at ss_cold and ff_hot, and the comparator and trim benches under fixed-seed mismatch at every corner |
 | `make testmode` | the production test at every corner |
 | `make long` | the modulator at tt for 2048 clocks after 100, SQNR with the tone on an FFT bin |
+| `make noise` | the in-band noise estimate from .noise at tt |
+| `make plots` | the loop-gain, model spectrum, SQNR against level and correlator plots in doc/ |
 | `make crossed` | each block's shortest bench at six crossed corners (runs/crossed.toml), outside CI |
 | `make core` | the drawn driver, sense amplifier and Cc array, as build/gds/CELL.gds |
 | `make pictures` | doc/CELL.png from each drawn cell |
-
-`make model` is not built yet and fails with a plain message.
 
 ## Documents
 
