@@ -22,14 +22,14 @@ reset
 * offset imposed on one comparator input device alone
 * The threshold shift is added to the device's own corner and mismatch value,
 * and every run starts again from its operating point.
-let nominal = @m.xdut.xcomparator.xinp.msky130_fd_pr__nfet_01v8_lvt[delvto]
+let nominal = @m.xdut.xcomparator.xinp.msky130_fd_pr__nfet_01v8[delvto]
 set nominal = "$&nominal"
 save v(bit)
 set wr_singlescale
 set wr_vecnames
 foreach sign 1 -1
   let shifted = $nominal + $sign * offset_v
-  alter @m.xdut.xcomparator.xinp.msky130_fd_pr__nfet_01v8_lvt[delvto] = $&shifted
+  alter @m.xdut.xcomparator.xinp.msky130_fd_pr__nfet_01v8[delvto] = $&shifted
   tran 1n $&tstop 0 2n
   let bit = v(bit)
   linearize bit

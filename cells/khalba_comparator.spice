@@ -12,17 +12,18 @@
 xtail  tail   clkc   vss    vss  sky130_fd_pr__nfet_01v8     w=4  l=0.5  ad=1.16 as=1.16 pd=8.58  ps=8.58
 
 * input pair
-* 4/4 gives 16 um2 per side for about 1.25 mV of sigma, and its narrow
-* width halves the kickback of an 8/2 pair for 1 ns more delay
-* lvt, so the pair still conducts at ss_cold with its inputs near 0.7 V
-xinp   nodep  inp    tail   vss  sky130_fd_pr__nfet_01v8_lvt w=4  l=4    ad=1.16 as=1.16 pd=8.58  ps=8.58
-xinn   noden  inn    tail   vss  sky130_fd_pr__nfet_01v8_lvt w=4  l=4    ad=1.16 as=1.16 pd=8.58  ps=8.58
+* Standard Vt, because an lvt pair of the same 16 um2 has 1.9 mV of offset
+* sigma against 1.2 mV. At ss_cold a W/L of 4 decides 1 mV in 2.3 ns with
+* the inputs at mid-rail, but in 2.9 ns 50 mV and 4.1 ns 100 mV below it.
+xinp   nodep  inp    tail   vss  sky130_fd_pr__nfet_01v8     w=8  l=2    ad=2.32 as=2.32 pd=16.58 ps=16.58
+xinn   noden  inn    tail   vss  sky130_fd_pr__nfet_01v8     w=8  l=2    ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * offset-loop pair
-* an eighth of the main pair's W/L, so the DC loop's input range is a few
-* tens of mV, and 8 um2 a side keeps its own offset small once scaled down
-xauxp  nodep  auxp   tail   vss  sky130_fd_pr__nfet_01v8_lvt w=1  l=8    ad=0.29 as=0.29 pd=2.58  ps=2.58
-xauxn  noden  auxn   tail   vss  sky130_fd_pr__nfet_01v8_lvt w=1  l=8    ad=0.29 as=0.29 pd=2.58  ps=2.58
+* A tenth of the main pair's W/L and of the same Vt, so its gain tracks the
+* main pair's over corners. Its gate is kept small, because the charge it
+* takes at each clock edge kicks the high-impedance nodes that drive it.
+xauxp  nodep  auxp   tail   vss  sky130_fd_pr__nfet_01v8     w=1.2 l=3   ad=0.348 as=0.348 pd=2.98 ps=2.98
+xauxn  noden  auxn   tail   vss  sky130_fd_pr__nfet_01v8     w=1.2 l=3   ad=0.348 as=0.348 pd=2.98 ps=2.98
 
 * cross-coupled nmos
 xlatn1 outm   outp   nodep  vss  sky130_fd_pr__nfet_01v8     w=2  l=0.5  ad=0.58 as=0.58 pd=4.58  ps=4.58
@@ -33,11 +34,13 @@ xlatp1 outm   outp   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=2  l=0.5  ad=0.58
 xlatp2 outp   outm   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=2  l=0.5  ad=0.58 as=0.58 pd=4.58  ps=4.58
 
 * precharge
-* the pair drains are reset too, so no charge from the last decision is left
+* The pair drains are reset too, so no charge from the last decision is left.
+* Those two pfets are standard Vt, because lvt ones stay on longer into the
+* evaluation and their mismatch added about 1 mV of offset.
 xpre1  outm   clkc   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=1  l=0.5  ad=0.29 as=0.29 pd=2.58  ps=2.58
 xpre2  outp   clkc   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=1  l=0.5  ad=0.29 as=0.29 pd=2.58  ps=2.58
-xpre3  nodep  clkc   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=1  l=0.5  ad=0.29 as=0.29 pd=2.58  ps=2.58
-xpre4  noden  clkc   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=1  l=0.5  ad=0.29 as=0.29 pd=2.58  ps=2.58
+xpre3  nodep  clkc   vdd    vdd  sky130_fd_pr__pfet_01v8     w=1  l=0.5  ad=0.29 as=0.29 pd=2.58  ps=2.58
+xpre4  noden  clkc   vdd    vdd  sky130_fd_pr__pfet_01v8     w=1  l=0.5  ad=0.29 as=0.29 pd=2.58  ps=2.58
 
 * ------------------------------------------------------------------------------
 * SR latch

@@ -285,9 +285,15 @@ names another run.
     stub pitch on metal 3.
 
 39. **Extracted sense loop slow to solve.** With the extracted sense stage and
-    the probe copy, ngspice's operating point never converges and falls back
-    to a transient one in every analysis, so a sense_loop run takes 5 to 6
-    minutes. The sense block alone converges. The cause is not found.
+    the probe copy, ngspice's operating point never converged and fell back
+    to a transient one in every analysis, so a sense_loop run took 5 to 6
+    minutes, and in the sense stage's own configuration the point was not
+    settled (the outputs 4.2 mV apart). The cause is the sense amplifier's
+    start-up circuit with the stacked current mirrors: the start-up copy,
+    unpowered at the operating point, drove the solver to the fallback. It
+    now sits in sense_loop.sp after the loop-gain include, and every
+    analysis converges by gmin stepping (about 2 minutes a run). The driver's
+    loop deck converges with node sets on its bias and summing nodes.
 
 40. **Test-mode levels written empty.** The testmode deck first wrote the
     final correlator levels after ``linearize``, which makes a new plot that
@@ -404,14 +410,131 @@ results are given below.
        before the DAC edge. The two ss crossings at 85 C are the thinnest
        (0.12 and 0.15 ns).
 
-5. Open items
+5. The model
+------------
+
+The real-number model (model/, scripts/model.py, block runs in
+scripts/model_params.py) met the failures below on its way to agreeing with
+the transistors.
+
+42. **DC loop of the wrong sign in the model.** The first parameter file
+    took the auxiliary pair's gain with the comparator bench's sign (the
+    threshold's fall per volt), and the model read it as a rise, so the DC
+    loop pushed the bitstream away from half ones (ones share 0.17 at tt,
+    0.79 at ss_cold, SQNR 35 and 37 dB). The block run now writes the
+    threshold's shift per volt of (auxp - auxn), -0.092 at tt, and the ones
+    share is 0.50 at every corner.
+
+43. **Sense stage fitted as an underdamped pair.** A two-pole fit at 4, 8
+    and 16 MHz gave a damping factor of 0.26 at tt, where the points alone
+    give about 0.6; the stage has a third pole near 6 ns that the 16 MHz
+    point pulled into the pair, and the fitted stage was up to 40% high in
+    magnitude at 4 MHz. The driver and the sense stage are now fitted with a
+    pole pair and a real pole, within 3% and 3 degrees at all three points.
+
+44. **Peak sense output read on different grids.** The transistors' peak
+    (29.5 mV at tt) comes from the comparator's regeneration kick on the
+    sense outputs (16 mV, 2.4 ns after clk, gone within 3 ns), which the
+    first model did not carry, and the model's peak was read at every event
+    while the modulator bench reads a 1 ns grid. The kick is now a block run
+    (kick.sp) and part of the comparator's model, and the model's peak is
+    read on the same 1 ns grid: -0.34 dB against the transistors.
+
+45. **Block runs fell back to a transient operating point.** With the
+    bridge in the deck, the balance plates of closed trim bits sit on off
+    switches only, and the operating point failed at tt and fell back to a
+    transient one, which left 7 mV across the sense outputs. A 1e12 ohm
+    shunt (``.option rshunt``) in the block runs cures it and moves the
+    outputs by 12 uV; the same cause is the likely one behind note 39.
+
+46. **make long limited by the solver's tolerance.** Over the same 2048
+    clocks the model read 41.9 dB and make long 37.5 dB at tt (commit
+    24b08ef, reltol 1e-3). The same transistor run at reltol 1e-4 read
+    44.3 dB (scratch copy of the configuration with only reltol changed): the
+    solver's relative tolerance, about 1 mV on nodes near 0.9 V, enters at
+    the summing nodes as an unshaped error current of roughly -48 dBFS.
+    benches/modulator_long.sp now sets reltol 1e-4 for itself, at about
+    twice the CPU time (60 minutes at tt). The 300-clock benches keep
+    1e-3; they read the tone, the peak and the decisions, not the SQNR.
+
+47. **Block runs stopped by the comparator's latch.** With the standard-Vt
+    comparator the DC solver failed at tt in one AC analysis of
+    frontend.sp and at the start of kick.sp, and fell back to a transient
+    operating point. In those two decks that point is accepted, and only
+    there: frontend.sp reads small-signal responses of the amplifiers, which
+    the latch does not enter, and kick.sp reads the kick at the second clock
+    edge, after the first has set the latch. Any other deck, or a transient
+    point that does not finish, still fails the run.
+
+The figures of the model rows at each stage are listed below, from
+``signoff sim signoff/khalba.toml model`` on the states named (sqnr_db at
+-6 dBFS, 65536 clocks; stable_cc6_dbfs the worse of Cc 6% above and below).
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - SQNR tt / ss_cold / ff_hot (dB)
+     - stable_cc6 tt / ss_cold / ff_hot (dBFS)
+     - Run
+   * - Model as first agreed with the transistors (three-pole fits, kick)
+     - 43.3 / 41.1 / 43.7
+     - -1.5 / -1 / -12.5
+     - commit 24b08ef, all three corners
+   * - Attempt 1: sense Miller capacitor 55 fF, Rs 1.7 kohm, fast CMFB
+       degeneration doubled
+     - -- / -- / 44.2
+     - -- / -- / -1.5
+     - ff_hot only; sense_loop at ff_hot read cm_error_mv 22.8 against the
+       20 mV row, so the change was not kept
+   * - Attempt 2: sense Miller capacitor 75 fF, Rs 1.7 kohm, Miller zero
+       resistor four times longer, slow CMFB pair 16/1
+     - -- / 44.9 / 44.1
+     - -- / -1 / -1.5
+     - ss_cold and ff_hot; the tt block runs failed to converge (note 47),
+       and sense_loop at tt read residue_pct 5.84 against the 5% row (see
+       below), so the change was not kept
+   * - Third change: the comparator repair made for offset_sigma (standard-Vt
+       8/2 pair, offset-loop pair 2/5, standard-Vt precharge of the pair
+       drains; kept, offset_sigma 1.46 mV at tt), not aimed at the SQNR
+     - 42.5 / 40.9 / 42.7
+     - -1.5 / -1 / -1.5
+     - all three corners, on the tree committed with it
+
+Before the attempts the model was used to find the loss. Setting the bridge
+residual, the common-mode path, the DC loop and the comparator kick to zero,
+one at a time or together, moved the SQNR by less than the spread of one
+reading (about 1.5 dB, from the exact sense and driver poles); halving or
+raising the sense and driver poles by 30% did the same. No modelled loss of
+the circuit accounts for the gap to 45 dB, so the row stays unmet with its
+best figure, 44.9 dB (attempt 2, ss_cold). The stable_cc6 row is met after
+attempt 3, with little margin: its reference is the SQNR with Cc exactly at
+C0, which moves by about 2 dB from one parameter set to the next.
+
+The residue row of the sense stage (residue_pct) is read with the resonator
+connected. At tt the resonator's own current leaves 9 to 11 mV at the sample
+against a bridge spike of about 100 mV, and in the present design the
+spike's slow tail cancels most of it. Attempts 1 and 2 settled the spike
+itself faster (spike_residue_pct 3.1% at tt against 6.9%), which uncovered
+the resonator's part and raised residue_pct. The row reads the wrong
+figure for the settling it was meant to bound; it is left as it is in this
+change and stays on the pending list where it is missed.
+
+6. Open items
 -------------
 
 The items below are known and stay open. Each one that affects a row is also
 on the pending list, with its figure.
 
-- The 45 dB SQNR row waits for the model. On transistors the finished design
-  reads 41.4 dB at tt over 2048 clocks (section 3).
+- The 45 dB SQNR row is missed by the model at every corner (section 5).
+  The model finds no single loss of the circuit behind the gap; the next
+  step is the fourth-order loop that the specification names for later.
+- The stable_cc6 row holds with little margin (section 5).
+- The sense residue row reads the sense output with the resonator connected
+  and so mixes the bridge spike's tail with the resonator's own current. It
+  should read the spike alone (spike_residue_pct), which the faster sense
+  stages of section 5 bring to 3 to 4%; that change of figure, and those
+  sense stages, are not made here.
 - The driver's DC loop gain is still 27 to 32 dB, and its input pair is more
   than 90% steered for about 9.5 ns after each DAC edge (driver_loop, tt).
   The output stage now supplies the edge current and the settling meets its
@@ -420,21 +543,16 @@ on the pending list, with its figure.
   the cost of 49 ns settling at ss_cold.
 - The driver draws 165 uA at ff_hot against its 150 uA budget (132 uA at tt,
   where the budget applies), and the DAC about 23 uA against 20 uA.
-- The comparator's latch pfets (2/0.5 lvt) carry about 10.9 mV of Vt sigma
-  each, which dominates the offset of sense stage and comparator together
-  at ff_hot. Larger latch devices slow the decision, which the DAC-edge
-  delay must then cover; not yet tried.
-- The sense residue one clock after a DAC swap depends on the driver's edge
-  and the bridge balance; see the pending list for the corners where it is
-  over 5%.
+- The comparator's kick on the sense outputs grew from about 21 to 31 mV
+  differential at tt with the standard-Vt pair; the model carries it.
 - The sense amplifier is drawn as one 647 um row with separate dummy
   instances; a folded floorplan would be shorter and let the dummies abut.
 - The test-mode bench's part C0 is built from the Cc_a plates plus the
   87 fF of drawn coupling as an ideal capacitor, so it tracks the MIM corner
   but not the extraction of the wiring.
-- ngspice's KLU solver ran a 16-clock extracted test-mode deck in 146 s
-  against 197 s with the default solver and the same time points. The
-  benches still use the default solver, because a change of solver moves
-  every figure and was not rerun.
+- The whole-modulator and test-mode decks use ngspice's KLU solver (about a
+  quarter faster); the other benches keep the default solver.
+- The 300-clock benches run at reltol 1e-3, whose tolerance reads as noise
+  in an SQNR (note 46); they read no SQNR.
 - The crossed corners are to be run again on the extracted blocks (section
   4).

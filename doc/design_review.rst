@@ -37,7 +37,8 @@ The findings and their dispositions are listed in the following table.
      - none
      - The 45 dB row is within the loop's reach, with little margin, and is
        designed for. Every SQNR is read with the tone on a bin (RV6).
-     - model bench, row sqnr (pending); make long on transistors
+     - model bench, row sqnr (missed: 41 to 44 dB, datasheet section 12);
+       make long on transistors
    * - DR2
      - A test-mode PRBS that changes every clock drives fc with white energy.
        After 300 clocks the motional response reaches about 1 V at the sense
@@ -46,7 +47,8 @@ The findings and their dispositions are listed in the following table.
      - The LFSR advances once every four clocks, so each bit lasts one
        resonator period and the drive has a null at fc.
      - testmode bench (row testmode_sign); four-clock hold in
-       rtl/khalba_testmode.sv, checked again by the logic bench (pending)
+       rtl/khalba_testmode.sv, checked again by the logic bench (row
+       logic_bench)
    * - DR3
      - With 4.5 to 5.5 pF on each sense input, Rf of 100 to 200 kohm and a
        GBW of 100 to 200 MHz, the TIA loop has 28 to 52 degrees of margin and
@@ -64,7 +66,7 @@ The findings and their dispositions are listed in the following table.
      - res_high_po for Rf, Rfb and Rin, Rf Cf near 18 ns at tt and at most
        26 ns at ss_cold. The model carries the direct path.
      - sense_loop prints rfcf_ns at every corner; model bench row stable_cc6
-       (pending)
+       (missed at ff_hot with Cc 6% above C0, design notes section 6)
    * - DR5
      - A class-A driver output within its budget slews on every 0.5 V DAC
        step, adding 0.1 to 0.14 Ts of loop delay.
@@ -91,7 +93,8 @@ The findings and their dispositions are listed in the following table.
      - comp is captured on the falling edge and paired with the DAC edge
        launched a clock earlier.
      - testmode bench (both signs, every corner); stale-capture case of the
-       logic bench (pending)
+       logic bench (row logic_bench); planted fault
+       tests/faults/testmode_rising_capture.patch
    * - DR8
      - Ringing left from normal operation decays with 143 us and biases every
        correlated sample alike.
@@ -99,7 +102,7 @@ The findings and their dispositions are listed in the following table.
      - The correlator holds the DAC still for 4096 clocks before it
        accumulates.
      - the transistor bench starts from rest, the state after the wait; the
-       logic bench checks the wait (pending)
+       logic bench checks the 4096-clock wait (row logic_bench)
    * - DR9
      - With the normal-mode sense stage a 5% residual leaves 6 to 9 mV at the
        sample at ff_hot, against 2 to 3 mV sigma of offset.
@@ -111,7 +114,8 @@ The findings and their dispositions are listed in the following table.
        5.6 mV at the sense output, not 11 to 22 mV.
      - minor
      - Offset budget of 2 mV sigma for sense stage and comparator together.
-     - modulator bench (sense_peak_v); model bench (pending)
+     - modulator bench (sense_peak_v); model bench (the offset case, row
+       model_offset_start)
    * - DR11
      - The CPU table left out the planted faults and the layout checks and
        used the shortest modulator run.
@@ -128,9 +132,9 @@ The findings and their dispositions are listed in the following table.
        -40 dBFS at the band edge gives at most 3.6 mV at the sense output.
        The comparator never toggles and the signal is lost.
      - blocks weak inputs
-     - Still open. An offset-cancelling feedback from the low-passed latch
-       output to an auxiliary comparator pair is planned with the model case.
-     - pending (quantizer_offset_start)
+     - Fixed by the DC loop of RV4.
+     - offset_start bench (row offset_start_changes); model row
+       model_offset_start
    * - R2
      - At power-up the sense amplifier inputs have no DC path except Rf to
        the outputs, so a discharged start can leave the input pair off and
@@ -149,7 +153,8 @@ The findings and their dispositions are listed in the following table.
      - blocks trimming
      - above is asserted for Cc above C0, which is a negative sum. The
        transistor bench checks the pin for both parts.
-     - testmode bench (right_signs from the pin); logic bench (pending)
+     - testmode bench (right_signs from the pin); logic bench (above for Cc
+       above C0, row logic_bench)
 
 3. Review of the first cut
 --------------------------
@@ -176,7 +181,8 @@ following table. Figures of the fixes are in the design notes, section 3.
        zero. A sum inside a margin of four gives no decision (valid low).
        The LFSR restarts from its seed on each entry into test mode.
      - testmode bench prints each part's sum and edge count; row
-       testmode_share; stuck-comparator case of the logic bench (pending)
+       testmode_share; stuck-comparator cases of the logic bench (row
+       logic_bench)
    * - RV2
      - At ss_cold the first test-mode sample after a DAC edge carried about
        +110 to +125 mV whatever the edge direction, and the sense output
@@ -208,7 +214,9 @@ following table. Figures of the fixes are in the design notes, section 3.
        threshold against itself by up to about 18 mV. Its corner is 25 times
        below fc, and it is shorted out in test mode.
      - offset_start bench, 6 mV of each sign on one comparator input device,
-       row offset_start_changes; modulator prints ones_share
+       row offset_start_changes; modulator prints ones_share; the same case
+       in the model, row model_offset_start, with the planted fault
+       tests/faults/dc_loop_divider_swapped.patch
    * - RV5
      - At ss_cold 2 to 3 of 198 decisions disagreed with a sense output over
        5 mV. The DAC edge reached the sense output 0.9 ns after clk while
@@ -226,7 +234,8 @@ following table. Figures of the fixes are in the design notes, section 3.
      - blocks sqnr
      - Every SQNR is read with the tone on a bin. make long runs 2048 clocks
        at tt before and after the repairs.
-     - make long (design notes, section 3); model bench row sqnr (pending)
+     - make long (design notes, section 3); model bench row sqnr (missed);
+       the model's 2048-clock SQNR against make long (datasheet section 7)
    * - RV7
      - The trim bench picked code 15 in every ff_hot sample and 1 or 2 at
        ss_cold, because the units move with the MIM corner and C0 does not.

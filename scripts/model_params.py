@@ -67,10 +67,26 @@ class ParamsError(Exception):
 # ngspice output
 # ------------------------------------------------------------------------------
 
+# Decks that may start from a transient operating point. With the
+# comparator's latch in the deck the DC solver fails now and then. In
+# frontend.sp the figures are small-signal responses of the amplifiers, which
+# the latch's state does not enter; in kick.sp the kick is read at the second
+# clock edge, after the first has set the latch.
+TRANSIENT_OP_ALLOWED = {"frontend.sp", "kick.sp"}
+
+
 def check_log(text, deck):
+    started = finished = 0
     for number, line in enumerate(text.splitlines(), start=1):
+        if re.search(r"transient op started", line, re.IGNORECASE) and deck in TRANSIENT_OP_ALLOWED:
+            started += 1
+            continue
+        if re.search(r"transient op finished successfully", line, re.IGNORECASE):
+            finished += 1
         if FAILURES.search(line):
             raise ParamsError(f"{deck}: line {number} of its log: {line.strip()}")
+    if started != finished:
+        raise ParamsError(f"{deck}: a transient operating point did not finish")
 
 
 def parse_values(text, names, deck):

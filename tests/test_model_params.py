@@ -517,3 +517,12 @@ def test_kick_without_clock_fails():
     table["v(clk)"] = np.zeros_like(table["time"])
     with pytest.raises(ParamsError):
         params.kick_figures([table, kick_table(-5e-3, 13e-3, 4e-9, 1e-9)], 1.8)
+
+
+def test_transient_operating_point_allowed_only_where_listed_and_finished():
+    text = LOG + "Note: Transient op started\nNote: Transient op finished successfully\n"
+    params.check_log(text, "frontend.sp")
+    with pytest.raises(ParamsError):
+        params.check_log(text, "decision.sp")
+    with pytest.raises(ParamsError):
+        params.check_log(LOG + "Note: Transient op started\n", "frontend.sp")
