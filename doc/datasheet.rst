@@ -26,7 +26,30 @@ auxiliary pair of the comparator, so a constant bit moves the threshold
 against itself by up to about 18 mV and a quantizer offset cannot hold the
 bitstream constant.
 
-2. Ports
+A real-number SystemVerilog model of the loop, whose parameters come from
+block runs at each corner, judges the SQNR and stability rows (section 7).
+The test-mode logic khalba_testmode is synthesisable SystemVerilog and goes
+through the kit's OpenROAD flow.
+
+2. Block diagram
+----------------
+
+The signal path is shown below. The input current and the DAC current add
+at the driver's virtual grounds; the comparator's decision is retimed onto
+the DAC one clock after its sample, and the DC loop feeds the low-passed DAC
+drive to the comparator's auxiliary pair.
+
+::
+
+            Rin       +--------+ dp      off-chip MEMS (Rm Lm Cm, C0)      sp +---------+   +------------+
+   inp/inn --/\/\--+-->| driver |--o------------------------------------o-->|  sense  |-->| comparator |--> comp
+                   |   |  Rfb   | dn  Cc_a dn->sp   Cc_b dp->sn   Cd dn->sn |  Rf, Cf |   | + SR latch |
+        +-----+    |   +--------+--o------------------------------------o-->+---------+   +------------+
+        | dac |----+                                                     sn          dc loop -->|aux
+        +-----+<-- retime: dff on clk rise | dff on clk fall, mux on test_en, delay <-----------+
+                                               ^ prbs from khalba_testmode (LFSR, correlator) <-- comp
+
+3. Ports
 --------
 
 The top-level subcircuit is ``khalba`` in cells/khalba.spice. Its ports are
@@ -63,11 +86,11 @@ test_en  in   starts the sequence when asserted
 comp     in   comparator decision, captured on the falling clock edge
 prbs     out  DAC bit; a 7-bit LFSR advanced once every four clocks
 above    out  asserted when Cc sits above C0 (meaningful while valid is high)
-valid    out  asserted with done when the sum is outside +/-4, else no decision
+valid    out  asserted with done when the sum is 4 or more in size, else no decision
 done     out  asserted after the settle wait and eight correlated DAC edges
 =======  ===  ==================================================================
 
-3. Operating conditions
+4. Operating conditions
 -----------------------
 
 The corners at which every row is simulated are given below. Resistor and
@@ -81,9 +104,9 @@ ss_cold  ss       1.7 V    -40 C   high
 ff_hot   ff       1.9 V    85 C    low
 =======  =======  =======  ======  ============
 
-The trim's range for the part's own C0 tolerance is given in section 6.
+The trim's range for the part's own C0 tolerance is given in section 9.
 
-4. Blocks
+5. Blocks
 ---------
 
 Each block is a transistor-level subcircuit in its own file under cells/.
@@ -113,59 +136,253 @@ khalba_retime      kit flip-flops, mux, ten delay cells and DAC    4.8 uA
                    switch drivers
 =================  ==============================================  ==========
 
-5. Results
+6. Results
 ----------
 
-The results below are from ``signoff run signoff/khalba.toml`` in ``.ci/run``
-on a clean clone, with the driver, the sense amplifier and the Cc array as
-extracted layout (capacitance only) and the other blocks as schematic, at
-each corner. Rows marked (project) are the project's own limits; the
-others are the specification's. The SQNR row is judged on the model, which
-is not built yet, and the figure given is the 2048-clock transistor run of
-``make long`` at tt.
+The table below holds every row of the specification and of the project
+at every corner where it is judged, with the worst sample where a row takes
+mismatch samples. The figures come from ``signoff run signoff/khalba.toml``
+in the clean-clone ``.ci/run`` named in the table's first line. The source
+column tells how each figure was made: "transistors" is the whole modulator
+or a block bench in ngspice with the driver, the sense amplifier and the Cc
+array as extracted layout (capacitance only) and the other blocks as
+schematic; "model" is the real-number model of section 7 with its parameters
+from block runs at that corner on the same netlists; "logic" is the
+correlator's RTL in Icarus or its routed netlist in OpenROAD. Rows named in
+signoff/pending are unmet, with the reason given there.
 
-==============================================  ============  =======  =======  =======
-Figure                                          Limit         tt       ss_cold  ff_hot
-==============================================  ============  =======  =======  =======
-Bitstream tone, -6 dBFS input (dBFS)            -7 to -5      -5.90    -6.20    -5.93
-Peak sense output (V differential)              0.6 max       0.030    0.035    0.038
-Supply current, reference included (uA)         410 max, tt   280      250      316
-Wrong decisions over 5 mV (project)             0             0        0        0
-Start-up settling (us)                          5 max         2.0      2.1      2.0
-Bit changes in the last 31 start-up clocks      4 min         8        22       20
-Driver phase margin (deg)                       55 min        63.8     62.7     68.3
-Driver CMFB phase margin (deg)                  55 min        90.0     86.4     94.4
-Driver single-ended settling (ns, project)      60 max        31.5     35.7     32.6
-Sense phase margin (deg)                        55 min        71.2     85.6     60.7
-Sense CMFB phase margin (deg)                   55 min        65.2     70.9     65.0
-Sense common-mode error (mV, project)           20 max        0.5      6.0      17.1
-Sense residue after a DAC swap (%, project)     5 max         2.2      3.7      5.5
-Feedthrough at 1.25 fc, worst sample (dB)       -40 max       -50.0    -47.2    -46.6
-Test-mode signs right, every sample             2 min         2        2        2
-Test-mode share, worst sample (project)         0.75 min      1.00     1.00     1.00
-Bit changes from rest, 6 mV offset (project)    20 min        33       31       27
-Comparator auxiliary gain (V/V, project)        0.05 to 0.12  0.089    0.084    0.097
-Hold margin (ns, project)                       0.5 min       2.16     2.60     2.00
-Decision before DAC edge (ns, project)          0 min         1.72     0.17     0.90
-DAC half error (%, project)                     3 max         0.63     1.00     1.06
-Common-mode kick bias (mV, project)             15 max        3.4      9.5      10.4
-In-band SQNR, -6 dBFS (dB)                      45 min        41.4     --       --
-==============================================  ============  =======  =======  =======
+.. include:: results.rst
 
 The modulator bench picks the trim code with an AC search in the deck, with
-the motional arm opened (7, 1 and 14 at tt, ss_cold and ff_hot), and
-measures full scale at the corner from the driver's input legs and a replica
-of the DAC. The feedthrough row takes 10 mismatch samples at each corner
-(codes 7, 2 and 14 in every sample), the test-mode and offset rows 3 and 20.
-The offset of sense stage and comparator together and the sense residue at
-ff_hot miss their project rows; both are on the pending list with their
-figures.
+the motional arm opened, and measures full scale at the corner from the
+driver's input legs and a replica of the DAC. The feedthrough row takes 10
+mismatch samples at each corner, the test-mode rows 3 and the offset row 20.
 
-Noise is not simulated. ngspice's devices are silent in transient, and the
-estimate from .noise is not made yet.
+7. Real-number model
+--------------------
 
-6. Drawn core
--------------
+The model is real-number SystemVerilog, one module a block, under model/.
+Every block runs on a 1 ns step; the comparator, the retime flip-flops and
+the test-mode logic run on the clock's edges. The equations are listed
+below, with the differential quantities taken P minus N.
+
+==========  =====================================================================
+Block       Equation
+==========  =====================================================================
+input       i_in = v_in / (2 R_leg), R_leg the input leg with its 1 kohm source
+DAC         i_dac = +-I_D, a linear ramp of the measured 10 to 90 % edge time,
+            starting half a ramp before the measured zero crossing
+driver      b x'' + a x' + x = G_d (i_in + i_dac), c v_d' + v_d = x, each output
+            held to the output stage's measured slew; a common-mode kick on each
+            DAC edge, either direction, decaying with its measured time
+resonator   Lm i_m' = v_dp - (Rm + R_s) i_m - v_Cm, Cm v_Cm' = i_m, with R_s the
+            sense input's series resistance
+bridge      i_sp - i_sn = i_m + dC (v_dp - v_dn)'/2 + dC_cm ((v_dp + v_dn)/2)',
+            dC the residual at the trim code, dC_cm the common-mode imbalance
+sense       b x'' + a x' + x = G_s (i_sp - i_sn)/2, c v_s' + v_s = x, clipped at
+            the output swing; the test-mode set of G_s, a, b, c when test_en is
+            high
+comparator  decision on v_s + v_kick against the offset plus the auxiliary
+            pair's gain times the DC loop's output, sampled a measured delay
+            after clk; the regeneration kick on the sense outputs
+DC loop     tau v_aux' = +-V_dcl - v_aux, shorted in test mode
+retime      bit = the previous clock's decision; the DAC follows bit in normal
+            mode and the falling-edge PRBS flip-flop in test mode
+==========  =====================================================================
+
+The parameters come from short block runs at the corner, made inside the
+model bench by scripts/model_params.py on the same netlists as every other
+bench (extracted driver, sense amplifier and Cc array). Each block sees the
+loads it has in the modulator. The runs take about one CPU minute a corner.
+
+================  ===============================================================
+Deck              Parameters
+================  ===============================================================
+bridge.sp         dC and dC_cm at every code, AC at 2.5 MHz, motional arm open;
+                  the trim code is the one with the smallest dC
+frontend.sp       R_leg, I_D, the driver's and the sense stage's transimpedance
+                  at 10 kHz and a three-pole fit at 4, 8 and 16 MHz (both modes
+                  of the sense stage), R_s, the sense clip level, the driver's
+                  slew and common-mode kick from a DAC step
+decision.sp       comparator polarity, offset and auxiliary gain by bisection
+                  over clocked decisions, decision and sample delays, retime
+                  polarity and DAC edge time in both modes
+kick.sp           the comparator's kick on the sense outputs, its time and decay
+dc_loop.sp        the DC loop's level and time constant
+================  ===============================================================
+
+Python (scripts/model.py) reads the bitstream. The SQNR is read with the
+tone on the FFT bin nearest fc + 10 kHz, 65536 clocks after 4096, a Hann
+window, the tone's bin and one each side as signal and every other bin of
+fc +- 31.25 kHz as noise. A run is stable when its sense output stays within
+0.6 V differential (read every nanosecond, a stricter test than at the
+samples) and its SQNR is within 10 dB of the SQNR with Cc exactly at C0 at
+-6 dBFS; the stable range is the largest level from 0 dBFS down to -12 dBFS
+in 0.5 dB steps at which a run of 16384 clocks after 4096 is stable. The
+same is read with Cc set 6% above and 6% below C0, and the worse is printed.
+The RV4 case runs the model from rest at -40 dBFS at fc + 31.25 kHz with
+6 mV (three times the 2 mV offset budget) of either sign at the comparator
+and reads the tone in the bitstream.
+
+The agreement bench runs the make typ modulator on transistors at tt, then
+the model with the same tone, trim code (7) and window. Its peak sense output
+agrees with the transistors within the specification's 1 dB (results table,
+row agreement). The comparator's regeneration kick sets much of the peak, so
+the model carries it, and both peaks are read on the same 1 ns grid.
+
+Over the 2048 clocks of ``make long`` the model reads 44.9 dB at tt
+(results table, figure sqnr_2048_db of the model bench). At ngspice's
+reltol of 1e-3 the same record read 37.5 dB and at 1e-4 44.3 dB on the
+circuit before the comparator repair, so the long run sets 1e-4 for itself
+(design notes, note 46). A 2048-clock record has 16 bins in the channel, so
+one reading scatters by several dB: twelve 2048-clock windows of one model
+run read 41.9 to 48.4 dB.
+
+The plots below were made by ``make plots`` from the model's runs: the
+bitstream spectrum at -6 dBFS at tt, and the SQNR against input level at the
+three corners (16384 clocks a level).
+
+.. image:: model_spectrum.png
+.. image:: model_sqnr.png
+
+8. Test mode and trim procedure
+-------------------------------
+
+With test_en asserted the loop is opened. The correlator holds the DAC still
+for 4096 clocks, so any ringing from normal operation decays (the resonator's
+time constant is 143 us), then runs its LFSR, advancing once every four clocks
+so that each bit lasts one resonator period and the drive has a null at fc.
+A falling-edge flip-flop retimes the bit onto the DAC. The residual C0 - Cc_a
+puts a sense step of its own sign after each DAC edge, and the comparator
+takes it at the next rising edge. test_en multiplies Rf by four, so the step
+survives the 62.5 ns to the sample. The correlator captures comp on the
+falling edge, half a clock after the decision, and pairs it with the direction
+of the DAC edge launched a clock earlier. After eight edges (36 clocks from
+the seed 0x73) done is asserted. The DC loop is shorted while test_en is
+high.
+
+The sum is positive when the sense step follows the DAC edge, which happens
+when C0 exceeds Cc. above is therefore asserted for a negative sum: above = 1
+means Cc sits above C0, and the tester lowers the trim code. The LFSR stops
+after eight edges, which alternate in direction, so any part of the sense
+step that does not follow the edge direction (and a stuck comparator) sums
+to zero. A sum inside +/-4 gives no decision (valid low): the bridge is then
+within about a step of C0, or the comparator is stuck. Every entry into test
+mode restarts the LFSR from its seed.
+
+A tester finds the trim code with the test mode, before the loop is run:
+
+1. Hold rst_n low, then release it, with the clock running and test_en low.
+2. Set trim[3:0] to the middle code, 8.
+3. Assert test_en and wait for done (4096 settle clocks and about 36 more).
+4. If valid is low the code is within about a step of C0: keep it. If above
+   is high, Cc sits above C0, so lower the code by one; if above is low,
+   raise it by one.
+5. Drop test_en for at least one clock and repeat from step 3 until above
+   changes or valid falls. Of the two codes on either side of the change,
+   keep the one that gave valid low, else the lower one.
+6. Drop test_en. The loop runs from the next clock.
+
+Each entry restarts the LFSR and the settle wait, so every measurement sees
+the same pattern. The plot below is the correlator's sum against the Cc
+error, from the model in test mode with the correlator's RTL
+(scripts/correlator_sweep.py, tt parameters). The model has no offset or
+noise, so the sum is +8 or -8; it turns between 0 and +2% of C0 because the
+motional arm adds a bias of about 1% of C0.
+
+.. image:: correlator_sum.png
+
+9. Trim range and C0 tolerance
+------------------------------
+
+The trim accepts a part whose C0 lies within about 3.2 to 3.5% of its
+nominal 2 pF at the cap corners (ss_cold and ff_hot), and within about 14%
+below and 19% above it at tt (trim bench, 10 samples, extracted array).
+
+10. Noise estimate
+------------------
+
+ngspice has no periodic noise analysis and its devices are silent in
+transient, so the noise of the clocked modulator is an estimate from .noise
+on the open loop. It is not a row of the specification. The bench
+benches/noise.sp holds the signal path as in khalba: the bias, the driver,
+the DAC held at d = 1, the Cc array at the trim code nearest C0 (searched in
+the deck as in the modulator bench), the resonator with its 1 pF pads, the
+sense stage, and the comparator held in precharge as its load. One
+differential source feeds the inputs through 1 kohm a leg. The .noise
+analysis runs from that source to the differential sense output over the
+channel, fc +/- 31.25 kHz in 501 points.
+
+ngspice's own band totals come out nan on a band this narrow, because its
+power-law step between points overflows. The deck therefore writes every
+device's noise spectrum, and scripts/noise.py integrates them, groups the
+devices by their instance in the deck, and checks that the groups add up to
+the total. The bench fails if the first of the driver's input resistors
+(res_high_po) makes no noise.
+
+The noise at the sense output is referred to the input in two ways. The
+first divides it by the gain at fc, measured by an AC run. The second refers
+it frequency by frequency, as .noise does. The second is the estimate that
+applies to the closed loop. Noise at the sense output reaches the comparator
+as the quantisation error does, so the loop shapes it in the same way, and
+its input-referred part grows towards the channel edges where the
+resonator's gain falls. For noise that enters ahead of the resonator, such
+as the driver's, the first counts only the part inside the resonator's
+peak.
+
+The figures below are from one run of ``signoff sim signoff/khalba.toml
+noise --corner tt``, the command of ``make noise``, with the driver, the sense
+amplifier and the Cc array as extracted layout (capacitance only) and the
+other blocks as schematic. The bench was not run at ss_cold or ff_hot.
+Full scale is measured in the deck as in the modulator bench, and dBFS is
+referred to a full-scale sine.
+
+================================================  ===========
+Figure                                            tt
+================================================  ===========
+Trim code chosen in the deck                      7
+Full scale (V peak differential)                  0.502
+Gain, input to sense output at fc (V/V)           6.28
+Output noise over the channel (uV rms)            171
+Input noise through the gain at fc (uV rms)       27.3
+Input noise through the gain at fc (dBFS)         -82.3
+Input noise, frequency by frequency (uV rms)      106
+Input noise, frequency by frequency (dBFS)        -70.5
+Input resistor segment, at the output (uV rms)    9.83
+================================================  ===========
+
+The shares of the noise power by block are listed below, at the output
+and referred to the input frequency by frequency. The share at the output is
+also the share of the input noise through the gain at fc.
+
+====================  ============  ============  =============
+Group                 Instances     Output        Per frequency
+====================  ============  ============  =============
+Sense stage           xsense        59.4%         72.9%
+DAC, held             xdac          21.8%         14.5%
+Bias                  xbias         11.0%         7.3%
+Driver                xdriver       7.4%          4.9%
+Bridge and resonator  xbridge, Rm   0.31%         0.25%
+Source resistors      rinp, rinn    0.03%         0.02%
+Comparator            xcomparator   below 0.01%   below 0.01%
+====================  ============  ============  =============
+
+A -6 dBFS tone at the 45 dB SQNR limit leaves the in-band quantisation noise
+at -51 dBFS. The frequency-by-frequency estimate is 19.5 dB below that and
+would lower the SNR at the limit by about 0.05 dB. The estimate through the
+gain at fc is a further 12 dB lower, because it refers the sense stage's
+noise at the channel edges through the gain at the peak.
+
+The estimate leaves out what the open loop cannot show. The DAC is held, so
+the bitstream's switching of its current noise, which moves the DAC's 1/f
+noise into the channel, is not included. The comparator is a load in
+precharge, so the noise of its decision is not included either, and neither
+are clock jitter and the folding of wide-band noise by the sampling. The
+sense stage and the DAC carry most of the estimate, so those are the blocks
+to look at first should a transient noise run or a measured part show more.
+
+11. Drawn core
+--------------
 
 The driver, the sense amplifier and the Cc array are drawn by one Magic
 script, layout/khalba_core.tcl, with the kit's device generators
@@ -192,37 +409,32 @@ The pictures below are made from the GDS by scripts/layout_png.py
 .. image:: khalba_sense.png
 .. image:: khalba_cc_array.png
 
-The trim accepts a part whose C0 lies within about 3.2 to 3.5% of its
-nominal 2 pF at the cap corners (ss_cold and ff_hot), and within about 14%
-below and 19% above it at tt (trim bench, 10 samples, extracted array).
+12. Limits of the design
+------------------------
 
-7. Test mode
-------------
+- The model does not meet the 45 dB SQNR row at any corner; the loop reads
+  about 41 to 43 dB at -6 dBFS, 65536 clocks (results table). The model
+  finds no single loss of the circuit behind the gap, and two faster sense
+  stages reached 44.2 and 44.9 dB at single corners (design notes, section
+  5). The 49 dB stretch row needs the fourth-order loop.
+- With Cc 6% off C0 the model holds its stable range to -1 or -1.5 dBFS,
+  but the bridge's direct path costs up to 12 dB of SQNR there, so the trim
+  should be kept within a few percent of C0.
+- The corner spread of the MIM plates uses most of the trim span, so little
+  range is left for the part's own C0 tolerance at the cap corners
+  (section 9).
+- The sense residue one clock after a DAC swap is over its 5% project row
+  at ss_cold and ff_hot (signoff/pending).
+- The comparator, DAC, bias, DC loop and retime blocks are schematics; only
+  the driver, the sense amplifier and the Cc array are drawn.
+- Noise is an estimate from .noise on the open loop (section 10), not a
+  transient result.
+- An SQNR read from a transient run needs reltol 1e-4: at the 1e-3 of the
+  300-clock benches the solver's tolerance reads as noise of about
+  -48 dBFS at the summing nodes.
 
-With test_en asserted the loop is opened. The correlator holds the DAC still
-for 4096 clocks, so any ringing from normal operation decays (the resonator's
-time constant is 143 us), then runs its LFSR, advancing once every four clocks
-so that each bit lasts one resonator period and the drive has a null at fc.
-A falling-edge flip-flop retimes the bit onto the DAC. The residual C0 - Cc_a
-puts a sense step of its own sign after each DAC edge, and the comparator
-takes it at the next rising edge. test_en multiplies Rf by four, so the step
-survives the 62.5 ns to the sample. The correlator captures comp on the
-falling edge, half a clock after the decision, and pairs it with the direction
-of the DAC edge launched a clock earlier. After eight edges (36 clocks from
-the seed 0x73) done is asserted. The DC loop is shorted while test_en is
-high.
-
-The sum is positive when the sense step follows the DAC edge, which happens
-when C0 exceeds Cc. above is therefore asserted for a negative sum: above = 1
-means Cc sits above C0, and the tester lowers the trim code. The LFSR stops
-after eight edges, which alternate in direction, so any part of the sense
-step that does not follow the edge direction (and a stuck comparator) sums
-to zero. A sum inside +/-4 gives no decision (valid low): the bridge is then
-within about a step of C0, or the comparator is stuck. Every entry into test
-mode restarts the LFSR from its seed.
-
-8. Run times
-------------
+13. Run times
+-------------
 
 The wall times of the runs of the last clean-clone ``.ci/run`` are listed
 below, each run on one ngspice thread with up to eight runs at once, so they
