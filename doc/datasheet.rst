@@ -123,8 +123,8 @@ khalba_driver      two-stage summing driver, resistive-load first  132 uA
 khalba_sense       TIA, 48/2 lvt pair, Rs 1.2 kohm, Rf 100 kohm     86 uA
                    (x4 in test mode), Rf Cf 18 ns, tail-trim
                    CMFB, start-up circuit (drawn)
-khalba_comparator  StrongARM with lvt pair and auxiliary pair,     2.5 uA
-                   NOR SR latch
+khalba_comparator  StrongARM with a standard-Vt 8/2 pair and a     2.6 uA
+                   1.2/3 auxiliary pair, NOR SR latch
 khalba_dc_loop     600/750 kohm cross divider and 3 pF, shorted    2.6 uA
                    in test mode
 khalba_dac         1-bit current steering, +/-5 uA a leg,          23 uA
@@ -142,7 +142,7 @@ khalba_retime      kit flip-flops, mux, ten delay cells and DAC    4.8 uA
 The table below holds every row of the specification and of the project
 at every corner where it is judged, with the worst sample where a row takes
 mismatch samples. The figures come from ``signoff run signoff/khalba.toml``
-in the clean-clone ``.ci/run`` named in the table's first line. The source
+in the clean-clone ``.ci/run`` of commit 852248d. The source
 column tells how each figure was made: "transistors" is the whole modulator
 or a block bench in ngspice with the driver, the sense amplifier and the Cc
 array as extracted layout (capacitance only) and the other blocks as
@@ -226,17 +226,19 @@ and reads the tone in the bitstream.
 
 The agreement bench runs the make typ modulator on transistors at tt, then
 the model with the same tone, trim code (7) and window. Its peak sense output
-agrees with the transistors within the specification's 1 dB (results table,
-row agreement). The comparator's regeneration kick sets much of the peak, so
+is 0.58 dB under the transistors' (33.8 against 36.2 mV), within the
+specification's 1 dB. The comparator's regeneration kick sets much of the peak, so
 the model carries it, and both peaks are read on the same 1 ns grid.
 
-Over the 2048 clocks of ``make long`` the model reads 44.9 dB at tt
-(results table, figure sqnr_2048_db of the model bench). At ngspice's
-reltol of 1e-3 the same record read 37.5 dB and at 1e-4 44.3 dB on the
-circuit before the comparator repair, so the long run sets 1e-4 for itself
-(design notes, note 46). A 2048-clock record has 16 bins in the channel, so
-one reading scatters by several dB: twelve 2048-clock windows of one model
-run read 41.9 to 48.4 dB.
+Over the 2048 clocks of ``make long`` the model reads 44.9 dB at tt (the
+model bench's figure sqnr_2048_db) and ``make long`` on transistors 42.8 dB
+(``signoff sim signoff/khalba.toml modulator_long --corner tt`` on the
+circuit of commit 852248d, reltol 1e-4), 2.1 dB apart. The long run sets
+reltol 1e-4 for itself: at ngspice's 1e-3 the same record read 37.5 dB and
+at 1e-4 44.3 dB on the circuit before the comparator repair (design notes,
+note 46). A 2048-clock record has 16 bins in the channel, so one reading
+scatters by several dB: twelve 2048-clock windows of one model run read
+41.9 to 48.4 dB.
 
 The plots below were made by ``make plots`` from the model's runs: the
 bitstream spectrum at -6 dBFS at tt, and the SQNR against input level at the
@@ -413,13 +415,16 @@ The pictures below are made from the GDS by scripts/layout_png.py
 ------------------------
 
 - The model does not meet the 45 dB SQNR row at any corner; the loop reads
-  about 41 to 43 dB at -6 dBFS, 65536 clocks (results table). The model
-  finds no single loss of the circuit behind the gap, and two faster sense
-  stages reached 44.2 and 44.9 dB at single corners (design notes, section
-  5). The 49 dB stretch row needs the fourth-order loop.
-- With Cc 6% off C0 the model holds its stable range to -1 or -1.5 dBFS,
-  but the bridge's direct path costs up to 12 dB of SQNR there, so the trim
-  should be kept within a few percent of C0.
+  40.4 to 44.1 dB at -6 dBFS, 65536 clocks (results table). The model finds
+  no single loss of the circuit behind the gap, and three sense-stage
+  attempts reached 45 dB at one corner at most (design notes, section 5).
+  The 49 dB stretch row needs the fourth-order loop.
+- With Cc 6% above C0 the bridge's direct path costs about 12 dB of SQNR at
+  ff_hot, and the stable_cc6 row is missed there; the trim should be kept
+  within a few percent of C0.
+- From rest under a 6 mV quantizer offset the band-edge tone at -40 dBFS
+  comes through 8 dB low at ss_cold in the model (-48.4 dBFS), where the DC
+  loop spends most of its range on the offset.
 - The corner spread of the MIM plates uses most of the trim span, so little
   range is left for the part's own C0 tolerance at the cap corners
   (section 9).
@@ -436,29 +441,37 @@ The pictures below are made from the GDS by scripts/layout_png.py
 13. Run times
 -------------
 
-The wall times of the runs of the last clean-clone ``.ci/run`` are listed
-below, each run on one ngspice thread with up to eight runs at once, so they
-are close to CPU times. A bench's ``minutes`` in signoff/khalba.toml is set
-from them with margin for a loaded machine.
+The wall times of the runs of the clean-clone ``.ci/run`` of commit 852248d
+are listed below. Each run is one ngspice thread (the flow takes two cores),
+with up to eight runs of the main configuration at once and the drawn
+blocks' own configurations beside them on a core each, so the longest runs
+are stretched by the load. A bench's ``minutes`` in signoff/khalba.toml is
+set from them with margin.
 
 ==============  =====  ================  =======
 Bench           Runs   Wall time a run   minutes
 ==============  =====  ================  =======
-modulator       3      945 to 1020 s     30
-offset_start    3      478 to 591 s      30
-testmode        9      573 to 673 s      40
-sense_loop      3      533 to 570 s      25
-driver_loop     3      333 to 402 s      8
-startup         3      309 to 354 s      8
-retime          3      168 to 173 s      10
-comparator      3      43 to 46 s        5
-bridge_balance  3      37 to 48 s        10
-trim            30     29 to 61 s        6
-dac             3      12 to 21 s        4
+testmode        9      920 to 1163 s     40
+agreement       1      502 s             40
+modulator       3      422 to 443 s      30
+offset_start    3      258 to 285 s      30
+model           3      191 to 267 s      20
+sense_loop      3      225 to 272 s      25
+flow            1      186 s             20
+retime          3      123 to 126 s      10
+startup         3      109 to 133 s      8
+driver_loop     3      71 to 126 s       8
+logic           1      86 s              5
+trim            30     27 to 74 s        6
+comparator      3      35 s              5
+bridge_balance  3      26 to 33 s        10
+sense_offset    20     9 to 19 s         3
+dac             3      15 to 16 s        4
 ==============  =====  ================  =======
 
-The whole ``.ci/run`` took about 50 minutes on 8 cores, over the 30-minute
-aim. The extracted netlists cost about 1.6 times the schematics' time per
-time point, and the test-mode runs carry two whole modulators with the
-correlator co-simulated. ``make long`` takes about 60 CPU minutes with the
-extracted blocks.
+The whole ``.ci/run`` took 23.5 minutes on 8 cores, with one other
+simulation running beside it on the same machine; the run before it, on
+commit fe8913d with the same figures, took 30.1 minutes with four beside it.
+The test-mode runs, two whole modulators with the correlator co-simulated,
+set the critical path. ``make long`` takes about 60 CPU minutes at tt with
+its reltol of 1e-4.

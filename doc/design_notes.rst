@@ -305,7 +305,7 @@ names another run.
     the extracted modulator (15 minutes), sense_loop (12) and the short
     benches ran past their ``minutes`` and gave no value. The limits were set
     again from the clean-clone run's wall times with margin for a loaded
-    machine (datasheet, section 8).
+    machine (datasheet, section 13).
 
 3. SQNR on transistors
 ----------------------
@@ -454,7 +454,9 @@ the transistors.
     solver's relative tolerance, about 1 mV on nodes near 0.9 V, enters at
     the summing nodes as an unshaped error current of roughly -48 dBFS.
     benches/modulator_long.sp now sets reltol 1e-4 for itself, at about
-    twice the CPU time (60 minutes at tt). The 300-clock benches keep
+    twice the CPU time (60 minutes at tt). On the circuit of commit 852248d
+    it reads 42.8 dB, 2.1 dB under the model's 44.9 dB over the same
+    clocks. The 300-clock benches keep
     1e-3; they read the tone, the peak and the decisions, not the SQNR.
 
 47. **Block runs stopped by the comparator's latch.** With the standard-Vt
@@ -494,27 +496,50 @@ The figures of the model rows at each stage are listed below, from
      - ss_cold and ff_hot; the tt block runs failed to converge (note 47),
        and sense_loop at tt read residue_pct 5.84 against the 5% row (see
        below), so the change was not kept
+   * - Attempt 3: sense feedback capacitors 30% larger (11.35 um plates,
+       Rf Cf about 23 ns), on the repaired comparator
+     - 41.1 / 45.8 / 44.3
+     - -1 / -1.5 / -1.5
+     - all three corners, scratch copy of commit 852248d with make core;
+       tt fell to 41.1 dB and the offset case lost its tone at ss_cold
+       (-145 dBFS), so the change was not kept; the sense rows were not run
    * - Third change: the comparator repair made for offset_sigma (standard-Vt
-       8/2 pair, offset-loop pair 2/5, standard-Vt precharge of the pair
-       drains; kept, offset_sigma 1.46 mV at tt), not aimed at the SQNR
-     - 42.5 / 40.9 / 42.7
-     - -1.5 / -1 / -1.5
-     - all three corners, on the tree committed with it
+       8/2 pair, offset-loop pair 1.2/3, standard-Vt precharge of the pair
+       drains; kept, offset_sigma 1.77 mV at tt), not aimed at the SQNR
+     - 42.5 / 40.4 / 44.1
+     - -1.5 / -1 / -12.5
+     - all three corners, clean-clone .ci/run of commit 852248d
 
 Before the attempts the model was used to find the loss. Setting the bridge
 residual, the common-mode path, the DC loop and the comparator kick to zero,
 one at a time or together, moved the SQNR by less than the spread of one
 reading (about 1.5 dB, from the exact sense and driver poles); halving or
 raising the sense and driver poles by 30% did the same. No modelled loss of
-the circuit accounts for the gap to 45 dB, so the row stays unmet with its
-best figure, 44.9 dB (attempt 2, ss_cold). The stable_cc6 row is met after
-attempt 3, with little margin: its reference is the SQNR with Cc exactly at
-C0, which moves by about 2 dB from one parameter set to the next.
+the circuit accounts for the gap to 45 dB, so the row stays unmet. Its
+best figure at a single corner is 45.8 dB (attempt 3, ss_cold), where the
+same attempt reads 41.1 dB at tt; no attempt holds 45 dB at all three
+corners. The stable_cc6 row is missed at
+ff_hot by the design as it stands (-12.5 dBFS, no stable level with Cc 6%
+above C0) and met there by all three attempts (-1.5 dBFS), which were not
+kept for the rows they broke. Its reference, the SQNR with Cc exactly at
+C0, moves by about 2 dB from one parameter set to the next, so its margin is
+small either way: an earlier parameter set of the same comparator read
+-1.5 dBFS at ff_hot.
+
+The offset case of the model (row model_offset_start) reads -48.4 dBFS at
+ss_cold against the -46 dBFS set for it, with -42.8 and -39.0 dBFS at tt
+and ff_hot: the tone is found, but 8 dB low, because at ss_cold the DC loop
+spends most of its range (about 16 mV at the comparator) on the 6 mV offset.
+With the DC loop's level turned over the tone is gone at every corner
+(-304 dBFS), which is what the planted fault dc_loop_divider_swapped.patch
+does; since its row misses without the fault, sign-off cannot judge the
+fault, and both stand on the pending list.
 
 The residue row of the sense stage (residue_pct) is read with the resonator
 connected. At tt the resonator's own current leaves 9 to 11 mV at the sample
 against a bridge spike of about 100 mV, and in the present design the
-spike's slow tail cancels most of it. Attempts 1 and 2 settled the spike
+spike's slow tail cancels most of it (at ss_cold, the old comparator's own
+disturbance did; section 6). Attempts 1 and 2 settled the spike
 itself faster (spike_residue_pct 3.1% at tt against 6.9%), which uncovered
 the resonator's part and raised residue_pct. The row reads the wrong
 figure for the settling it was meant to bound; it is left as it is in this
@@ -529,7 +554,8 @@ on the pending list, with its figure.
 - The 45 dB SQNR row is missed by the model at every corner (section 5).
   The model finds no single loss of the circuit behind the gap; the next
   step is the fourth-order loop that the specification names for later.
-- The stable_cc6 row holds with little margin (section 5).
+- The stable_cc6 row is missed at ff_hot and met by each sense-stage attempt
+  of section 5, none of which was kept.
 - The sense residue row reads the sense output with the resonator connected
   and so mixes the bridge spike's tail with the resonator's own current. It
   should read the spike alone (spike_residue_pct), which the faster sense
@@ -543,8 +569,17 @@ on the pending list, with its figure.
   the cost of 49 ns settling at ss_cold.
 - The driver draws 165 uA at ff_hot against its 150 uA budget (132 uA at tt,
   where the budget applies), and the DAC about 23 uA against 20 uA.
-- The comparator's kick on the sense outputs grew from about 21 to 31 mV
+- The comparator's kick on the sense outputs grew from about 21 to 28 mV
   differential at tt with the standard-Vt pair; the model carries it.
+- The comparator repair alone moved the sense residue at ss_cold from 3.7%
+  to 5.7% (sense_loop, old and new comparator on one bench): the old
+  comparator's own disturbance at its sampling edge, about -5 mV, had
+  cancelled part of the resonator's +9 mV there. With the resonator
+  disconnected the new comparator leaves 0.5% against 2.5%.
+- sense_loop ties the offset-loop pair's gates to vcm, which the modulator
+  does not, so its cm_error includes a kick path the modulator lacks. An
+  offset-loop pair of 2/5 read 22.8 mV there at ff_hot, which is why the
+  kept pair is 1.2/3.
 - The sense amplifier is drawn as one 647 um row with separate dummy
   instances; a folded floorplan would be shorter and let the dummies abut.
 - The test-mode bench's part C0 is built from the Cc_a plates plus the

@@ -37,7 +37,7 @@ The findings and their dispositions are listed in the following table.
      - none
      - The 45 dB row is within the loop's reach, with little margin, and is
        designed for. Every SQNR is read with the tone on a bin (RV6).
-     - model bench, row sqnr (missed: 41 to 44 dB, datasheet section 12);
+     - model bench, row sqnr (missed: 40 to 44 dB, datasheet section 12);
        make long on transistors
    * - DR2
      - A test-mode PRBS that changes every clock drives fc with white energy.
@@ -66,7 +66,7 @@ The findings and their dispositions are listed in the following table.
      - res_high_po for Rf, Rfb and Rin, Rf Cf near 18 ns at tt and at most
        26 ns at ss_cold. The model carries the direct path.
      - sense_loop prints rfcf_ns at every corner; model bench row stable_cc6
-       (missed at ff_hot with Cc 6% above C0, design notes section 6)
+       (missed at ff_hot with Cc 6% above C0, design notes section 5)
    * - DR5
      - A class-A driver output within its budget slews on every 0.5 V DAC
        step, adding 0.1 to 0.14 Ts of loop delay.
@@ -120,7 +120,7 @@ The findings and their dispositions are listed in the following table.
      - The CPU table left out the planted faults and the layout checks and
        used the shortest modulator run.
      - minor
-     - Bench minutes are set from measured runs (datasheet section 6).
+     - Bench minutes are set from measured runs (datasheet section 13).
      - CI run time
    * - DR12
      - A reading claimed the kit has only a global MIM term.
@@ -251,11 +251,12 @@ following table. Figures of the fixes are in the design notes, section 3.
        DAC halves 10.7% low at ss_cold and 7.7% high at ff_hot.
      - costs margin
      - A larger sense pair, more CMFB gain, a cascoded bias mirror. The
-       sense stage alone is now about 0.7 mV, but the lvt comparator pair
-       taken for RV5 raised the two together to 2.91 mV at tt, so
-       offset_sigma is missed and pending.
-     - rows offset_sigma (pending), sense_cm_error, dac_halves at every
-       corner
+       sense stage alone is now about 0.7 mV. The lvt comparator pair taken
+       for RV5 raised the two together to 2.91 mV at tt; a standard-Vt 8/2
+       pair, which decides as fast at the sense output's common mode, brings
+       them to 1.77 mV.
+     - rows offset_sigma (20 samples at tt), sense_cm_error, dac_halves at
+       every corner
    * - RV9
      - comparator, dac, retime and sense_offset had no rows, so sign-off
        never ran them; sense_loop loaded the sense stage with a comparator

@@ -42,7 +42,7 @@ def read_values(path):
         if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
             raise TableError(f"{path}: not a values.csv")
         for record in reader:
-            corner = record["where"].split()[0]
+            corner = record["where"].split()[0].rstrip(",")
             try:
                 value = float(record["value"])
             except ValueError:
@@ -56,6 +56,9 @@ def figure(row, samples):
     """The value a row is judged on at one corner: its statistic, or the worst sample."""
     samples = np.asarray(samples, dtype=float)
     statistic = row.get("statistic")
+    if statistic and len(samples) == 1:
+        # sign-off writes the statistic itself ("tt, sigma of 20 samples")
+        return float(samples[0])
     if statistic == "sigma":
         return float(np.std(samples, ddof=1)) if len(samples) > 1 else math.nan
     if statistic == "mean":
@@ -92,11 +95,13 @@ def table(configs, values):
     for config in configs:
         for row in rows_of(config):
             found = values.get(row["name"], {})
+            # a row of mismatch samples with no corners is judged at typical
+            judged = row.get("corners", ("tt",) if "samples" in row else CORNERS)
             cells = []
             for corner in CORNERS:
                 if corner in found:
                     cells.append(f"{figure(row, found[corner]):.4g}")
-                elif corner in row.get("corners", CORNERS):
+                elif corner in judged:
                     cells.append("not run")
                 else:
                     cells.append("")

@@ -45,3 +45,10 @@ def test_values_garbled_fail(tmp_path, text):
 def test_values_missing_fail(tmp_path):
     with pytest.raises(TableError):
         results_table.read_values(tmp_path / "values.csv")
+
+
+def test_statistic_written_by_signoff_is_taken_as_it_is(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text('row,where,value,unit,netlist\noffset_sigma,"tt, sigma of 20 samples",1.77,mV,x\n')
+    values = results_table.read_values(path)
+    assert results_table.figure({"max": 2, "statistic": "sigma"}, values["offset_sigma"]["tt"]) == 1.77

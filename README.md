@@ -32,45 +32,39 @@ constant.
 
 ## Results
 
-The figures below come from the whole modulator and its blocks on
-transistors, with the driver, the sense amplifier and the Cc array as
-extracted layout (capacitance only) and every other block as schematic.
-They were made by `signoff run signoff/khalba.toml` in `.ci/run` on a clean
-clone; the SQNR row by `make long`. Limits are the specification's, except
-the rows marked (project), which are the project's own. Every missed row is
-on the pending list with its figure.
+The figures below come from `signoff run signoff/khalba.toml` in the
+clean-clone `.ci/run` of commit 852248d, which exited 0 in 23.5 minutes on
+8 cores (`signoff/khalba.toml` SIGNOFF OPEN, the three drawn blocks' own
+configurations SIGNOFF PASS), with the driver, the sense amplifier and
+the Cc array as extracted layout (capacitance only) and every other block as
+schematic; the model rows come from the real-number model with its
+parameters from block runs at each corner on the same netlists. Limits are
+the specification's, except the rows marked (project). Every row at every
+corner is in doc/datasheet.rst, section 6, and every missed row is on the
+pending list with its figure.
 
-| Figure | Limit | tt | ss_cold | ff_hot | Bench |
+| Figure | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Bitstream tone at -6 dBFS (dBFS) | -7 to -5 | -5.90 | -6.20 | -5.93 | modulator |
-| Peak sense output (V diff) | at most 0.6 | 0.030 | 0.035 | 0.038 | modulator |
-| Supply current (uA) | at most 410 at tt | 280 | 250 | 316 | modulator |
-| Wrong decisions over 5 mV (project) | 0 | 0 | 0 | 0 | modulator |
-| Ones share of the bitstream | | 0.515 | 0.515 | 0.500 | modulator |
-| Trim code chosen in the deck | | 7 | 1 | 14 | modulator |
-| Start-up settling (us) | at most 5 | 2.0 | 2.1 | 2.0 | startup |
-| Driver phase margin (deg) | at least 55 | 63.8 | 62.7 | 68.3 | driver_loop |
-| Driver CMFB phase margin (deg) | at least 55 | 90.0 | 86.4 | 94.4 | driver_loop |
-| Driver single-ended settling (ns, project) | at most 60 | 31.5 | 35.7 | 32.6 | driver_loop |
-| Sense phase margin (deg) | at least 55 | 71.2 | 85.6 | 60.7 | sense_loop |
-| Sense CMFB phase margin (deg) | at least 55 | 65.2 | 70.9 | 65.0 | sense_loop |
-| Sense common-mode error (mV, project) | at most 20 | 0.5 | 6.0 | 17.1 | sense_loop |
-| Sense residue one clock after a DAC swap (%, project) | at most 5 | 2.2 | 3.7 | 5.5 | sense_loop |
-| Feedthrough at 1.25 fc, worst of 10 samples (dB) | at most -40 | -50.0 | -47.2 | -46.6 | trim |
-| Trim code, every sample | | 7 | 2 | 14 | trim |
-| Test-mode signs right, each of 3 samples | at least 2 | 2 | 2 | 2 | testmode |
-| Test-mode share of edges the right way, worst sample (project) | at least 0.75 | 1.00 | 1.00 | 1.00 | testmode |
-| Test-mode direction-free bias, worst sample (mV) | | 36.7 | 36.5 | 31.3 | testmode |
-| DC loop gain of the comparator's auxiliary pair (V/V, project) | 0.05 to 0.12 | 0.089 | 0.084 | 0.097 | comparator |
-| DAC half error (%, project) | at most 3 | 0.63 | 1.00 | 1.06 | dac |
-| Bit changes from rest with a 6 mV offset (project) | at least 20 | 33 | 31 | 27 | offset_start |
-| Offset of sense stage and comparator, sigma of 20 (mV, project) | at most 2 | 2.91 | | | sense_offset |
-| Hold margin, clk to comparator output (ns, project) | at least 0.5 | 2.16 | 2.60 | 2.00 | retime |
-| Decision settled before the DAC edge (ns, project) | at least 0 | 1.72 | 0.17 | 0.90 | retime |
-| In-band SQNR at -6 dBFS, 2048 clocks (dB) | at least 45 (model) | 41.4 | not run | not run | make long |
+| In-band SQNR at -6 dBFS (dB) | at least 45 | 42.5 | 40.4 | 44.1 | model (missed) |
+| Largest stable input (dBFS) | at least -3 | -1 | -0.5 | -1 | model |
+| Largest stable input, Cc 6% off C0 (dBFS) | at least -6 | -1.5 | -1 | -12.5 | model (missed at ff_hot) |
+| Model peak sense output against transistors (dB) | -1 to 1 at tt | -0.58 | | | model and transistors |
+| Bitstream tone at -6 dBFS (dBFS) | -7 to -5 | -5.97 | -6.22 | -5.89 | transistors |
+| Peak sense output (V diff) | at most 0.6 | 0.036 | 0.045 | 0.046 | transistors |
+| Supply current (uA) | at most 410 at tt | 279 | | | transistors |
+| Driver phase margin (deg) | at least 55 | 63.8 | 62.7 | 68.3 | transistors |
+| Sense phase margin (deg) | at least 55 | 71.1 | 85.6 | 60.7 | transistors |
+| Feedthrough at 1.25 fc, worst of 10 samples (dB) | at most -40 | -50.0 | -47.2 | -46.6 | transistors |
+| Test-mode signs right, each of 3 samples | at least 2 | 2 | 2 | 2 | transistors with the correlator |
+| Start-up settling (us) | at most 5 | 2.0 | 2.1 | 2.0 | transistors |
+| Correlator bench failures, reset unknowns | 0 | 0, 0 | | | logic |
+| Correlator slack, slow / fast corner (ns); route violations | at least 0; 0 | 0.715 / 0.229; 0 | | | OpenROAD flow |
+| Offset of sense stage and comparator, sigma of 20 (mV, project) | at most 2 | 1.77 | | | transistors |
+| Sense residue one clock after a DAC swap (%, project) | at most 5 | 2.7 | 5.7 | 6.9 | transistors (missed) |
 
-The SQNR row is judged on the model, which is not built yet; the figure
-above is the transistor run that the model must match.
+The model is 0.6 dB under the transistors' peak sense output at tt. Over the
+2048 clocks of `make long` it reads 44.9 dB and the transistors 42.8 dB, at
+the reltol of 1e-4 that the long run needs (doc/datasheet.rst, section 7).
 
 ## Set-up and commands
 
@@ -119,6 +113,6 @@ the main one, on a core each. Other targets are listed below.
 
 | Document | Contents |
 |---|---|
-| doc/datasheet.rst | ports, operating conditions, blocks, results, drawn core, test mode, run times |
+| doc/datasheet.rst | block diagram, ports, operating conditions, blocks, results at every corner, the model, test mode and trim procedure, C0 tolerance, noise estimate, drawn core, limits, run times |
 | doc/design_review.rst | the review of the architecture, with each finding's test or run |
-| doc/design_notes.rst | each design failure with its cause and fix, the SQNR runs, the crossed corners and the open items |
+| doc/design_notes.rst | each design failure with its cause and fix, the SQNR runs, the crossed corners, the model and the attempts at the missed rows, and the open items |
