@@ -535,6 +535,13 @@ With the DC loop's level turned over the tone is gone at every corner
 does; since its row misses without the fault, sign-off cannot judge the
 fault, and both stand on the pending list.
 
+A second model fault was tried: tests/faults/comparator_pair_swapped.patch
+swaps the gates of the comparator's input pair, which turns the loop's
+feedback over. It is not caught: the model's block runs stop on it, because
+the retime polarity check sees a decision that no longer follows the
+comparator's input, so stable_input gets no value, and a crash is no catch.
+It stays listed as a miss on the pending list.
+
 The residue row of the sense stage (residue_pct) is read with the resonator
 connected. At tt the resonator's own current leaves 9 to 11 mV at the sample
 against a bridge spike of about 100 mV, and in the present design the
