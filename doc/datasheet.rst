@@ -142,7 +142,7 @@ khalba_retime      kit flip-flops, mux, ten delay cells and DAC    4.8 uA
 The table below holds every row of the specification and of the project
 at every corner where it is judged, with the worst sample where a row takes
 mismatch samples. The figures come from ``signoff run signoff/khalba.toml``
-in the clean-clone ``.ci/run`` of commit 852248d. The source
+in the clean-clone ``.ci/run`` of commit f9fbe63. The source
 column tells how each figure was made: "transistors" is the whole modulator
 or a block bench in ngspice with the driver, the sense amplifier and the Cc
 array as extracted layout (capacitance only) and the other blocks as
@@ -469,9 +469,10 @@ sense_offset    20     9 to 19 s         3
 dac             3      15 to 16 s        4
 ==============  =====  ================  =======
 
-The whole ``.ci/run`` took 23.5 minutes on 8 cores, with one other
-simulation running beside it on the same machine; the run before it, on
-commit fe8913d with the same figures, took 30.1 minutes with four beside it.
+The whole ``.ci/run`` of commit 852248d took 23.5 minutes on 8 cores, with
+one other simulation running beside it on the same machine. The run of
+commit f9fbe63, with the same figures and nothing beside it, took 18.6
+minutes; the run of commit fe8913d took 30.1 minutes with four beside it.
 The test-mode runs, two whole modulators with the correlator co-simulated,
 set the critical path. ``make long`` takes about 60 CPU minutes at tt with
 its reltol of 1e-4.

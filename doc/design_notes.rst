@@ -508,7 +508,7 @@ The figures of the model rows at each stage are listed below, from
        drains; kept, offset_sigma 1.77 mV at tt), not aimed at the SQNR
      - 42.5 / 40.4 / 44.1
      - -1.5 / -1 / -12.5
-     - all three corners, clean-clone .ci/run of commit 852248d
+     - all three corners, clean-clone .ci/run of commit f9fbe63
 
 Before the attempts the model was used to find the loss. Setting the bridge
 residual, the common-mode path, the DC loop and the comparator kick to zero,

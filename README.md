@@ -33,7 +33,7 @@ constant.
 ## Results
 
 The figures below come from `signoff run signoff/khalba.toml` in the
-clean-clone `.ci/run` of commit 852248d, which exited 0 in 23.5 minutes on
+clean-clone `.ci/run` of commit f9fbe63, which exited 0 in 18.6 minutes on
 8 cores (`signoff/khalba.toml` SIGNOFF OPEN, the three drawn blocks' own
 configurations SIGNOFF PASS), with the driver, the sense amplifier and
 the Cc array as extracted layout (capacitance only) and every other block as
