@@ -184,7 +184,7 @@ def worse_tone(tones):
 # Bench
 # ------------------------------------------------------------------------------
 
-def model_bench(folder, params_path, long_runs=True):
+def model_bench(folder, params_path):
     """Every model figure of one corner, written beside the runs."""
     params = read_params(params_path)
     binary = build(folder)
@@ -218,24 +218,27 @@ def model_bench(folder, params_path, long_runs=True):
     bits, _ = run_at(-6, ["+cc_error=0"])
     reference = sqnr_db(bits, fin, FS, FC, HALF_BAND)
     figures["sqnr_exact_cc_db"] = reference
+    # a sweep with no stable level reads half a step below the range
+    def stable_level(rows):
+        found = largest_stable([row[0] for row in rows], [row[3] for row in rows])
+        return found if found is not None else LEVELS_DBFS[0] - 0.5
+
+    table = []
     rows = sweep(run_at, reference, fin)
-    stable = largest_stable([row[0] for row in rows], [row[3] for row in rows])
-    figures["stable_dbfs"] = stable if stable is not None else LEVELS_DBFS[0] - 0.5
-    worst = None
+    figures["stable_dbfs"] = stable_level(rows)
+    table += [row + (0,) for row in rows]
+    levels = []
     for sign in (+1, -1):
         extra = [f"+cc_error={sign * CC_ERROR}"]
-        cc_rows = sweep(lambda level: run_at(level, extra), reference, fin)
-        rows += [(level, sqnr, peak, verdict, sign) for level, sqnr, peak, verdict in cc_rows]
-        found = largest_stable([row[0] for row in cc_rows], [row[3] for row in cc_rows])
-        found = found if found is not None else LEVELS_DBFS[0] - 0.5
-        worst = found if worst is None else min(worst, found)
-    figures["stable_cc6_dbfs"] = worst
+        rows = sweep(lambda level: run_at(level, extra), reference, fin)
+        levels.append(stable_level(rows))
+        table += [row + (sign * CC_ERROR * 100,) for row in rows]
+    figures["stable_cc6_dbfs"] = min(levels)
     with open(folder / "levels.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["level_dbfs", "sqnr_db", "peak_v", "stable", "cc_error_pct"])
-        for row in rows:
-            cc_pct = 0 if len(row) == 4 else row[4] * CC_ERROR * 100
-            writer.writerow([row[0], f"{row[1]:.2f}", f"{row[2]:.4g}", int(row[3]), cc_pct])
+        for level, sqnr, peak, verdict, cc_pct in table:
+            writer.writerow([level, f"{sqnr:.2f}", f"{peak:.4g}", int(verdict), cc_pct])
 
     # from rest at the band edge with a quantizer offset of each sign
     fin = bin_frequency(FC + HALF_BAND, SWEEP_CLOCKS)
