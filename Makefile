@@ -59,10 +59,12 @@ noise: setup core
 # loop gains, model curves and the correlator sweep into build/plots, then doc/*.png
 PLOTS := $(BUILD)/plots
 
+# signoff sim also ends non-zero on a missed row (sense_residue, sqnr), so its
+# status is not used here; the plot scripts fail on any run that left no data
 plots: setup all core
-	signoff sim $(CONFIG) driver_loop --corner tt,ss_cold,ff_hot --out $(PLOTS)/driver_loop
-	signoff sim $(CONFIG) sense_loop --corner tt,ss_cold,ff_hot --out $(PLOTS)/sense_loop
-	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot --out $(PLOTS)/model
+	-signoff sim $(CONFIG) driver_loop --corner tt,ss_cold,ff_hot --out $(PLOTS)/driver_loop
+	-signoff sim $(CONFIG) sense_loop --corner tt,ss_cold,ff_hot --out $(PLOTS)/sense_loop
+	-signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot --out $(PLOTS)/model
 	for corner in $(CORNERS); do \
 	    $(PYTHON) scripts/model.py --curve $(PLOTS)/model/spec/model/$$corner || exit 1; \
 	done

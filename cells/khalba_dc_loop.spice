@@ -14,15 +14,17 @@
 
 * cross divider
 * auxp takes mostly db and auxn mostly d, so a one (d high) pulls auxp down.
-* 600 and 750 kohm give 11% of the 1.8 V swing differentially, about 18 mV
+* 600 and 795 kohm give 14% of the 1.8 V swing differentially, about 22 mV
 * at the comparator input, with the common mode at mid-rail whatever the bit.
+* With 750 kohm (18 mV) the model lost the band-edge tone at ss_cold under a
+* 6 mV offset.
 xmostp db   auxp vss sky130_fd_pr__res_high_po w=0.35 l=600
-xlessp d    auxp vss sky130_fd_pr__res_high_po w=0.35 l=750
+xlessp d    auxp vss sky130_fd_pr__res_high_po w=0.35 l=795
 xmostn d    auxn vss sky130_fd_pr__res_high_po w=0.35 l=600
-xlessn db   auxn vss sky130_fd_pr__res_high_po w=0.35 l=750
+xlessn db   auxn vss sky130_fd_pr__res_high_po w=0.35 l=795
 
 * filter
-* 3 pF across 2 x 333 kohm, about 2 us; more capacitance costs less area here
+* 3 pF across 2 x 342 kohm, about 2 us; more capacitance costs less area here
 * than more poly
 xfilter auxp auxn sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
 

@@ -23,7 +23,7 @@ feedback at fc. The DAC edge is delayed by ten kit delay cells (3 to 4% of a
 clock), so that it reaches the sense output only after the comparator has
 decided. A DC loop low-passes the DAC drive (about 2 us) into a small
 auxiliary pair of the comparator, so a constant bit moves the threshold
-against itself by up to about 18 mV and a quantizer offset cannot hold the
+against itself by up to about 22 mV and a quantizer offset cannot hold the
 bitstream constant.
 
 A real-number SystemVerilog model of the loop, whose parameters come from
@@ -125,7 +125,7 @@ khalba_sense       TIA, 48/2 lvt pair, Rs 1.2 kohm, Rf 100 kohm     86 uA
                    CMFB, start-up circuit (drawn)
 khalba_comparator  StrongARM with a standard-Vt 8/2 pair and a     2.6 uA
                    1.2/3 auxiliary pair, NOR SR latch
-khalba_dc_loop     600/750 kohm cross divider and 3 pF, shorted    2.6 uA
+khalba_dc_loop     600/795 kohm cross divider and 3 pF, shorted    2.6 uA
                    in test mode
 khalba_dac         1-bit current steering, +/-5 uA a leg,          23 uA
                    cascoded halves
@@ -415,16 +415,21 @@ The pictures below are made from the GDS by scripts/layout_png.py
 ------------------------
 
 - The model does not meet the 45 dB SQNR row at any corner; the loop reads
-  40.4 to 44.1 dB at -6 dBFS, 65536 clocks (results table). The model finds
-  no single loss of the circuit behind the gap, and three sense-stage
-  attempts reached 45 dB at one corner at most (design notes, section 5).
-  The 49 dB stretch row needs the fourth-order loop.
-- With Cc 6% above C0 the bridge's direct path costs about 12 dB of SQNR at
-  ff_hot, and the stable_cc6 row is missed there; the trim should be kept
-  within a few percent of C0.
-- From rest under a 6 mV quantizer offset the band-edge tone at -40 dBFS
-  comes through 8 dB low at ss_cold in the model (-48.4 dBFS), where the DC
-  loop spends most of its range on the offset.
+  41.4 to 44.4 dB at -6 dBFS, 65536 clocks (results table). The model finds
+  no single loss of the circuit behind the gap, and neither three
+  sense-stage attempts nor three changes of the DC loop held 45 dB at every
+  corner (design notes, section 5). The 49 dB stretch row needs the
+  fourth-order loop.
+- With Cc 6% off C0 the stable range reaches -2 dBFS at ff_hot. The
+  reading moves by several dB with small changes of the loop's parameters,
+  so the trim should be kept within a few percent of C0.
+- From rest under a 6 mV quantizer offset the band-edge tone at -40 dBFS is
+  found at every corner in the model, with 0.2 dB to spare at ff_hot
+  (-45.8 against -46 dBFS). A weak band-edge tone does not always break the
+  loop's limit cycles, and under an offset a short bit pattern whose mean
+  balances the offset can hold without the tone (design notes, note 49). A
+  pseudo-random dither through the DC loop removed this in the model and is
+  not built.
 - The corner spread of the MIM plates uses most of the trim span, so little
   range is left for the part's own C0 tolerance at the cap corners
   (section 9).

@@ -468,6 +468,76 @@ the transistors.
     edge, after the first has set the latch. Any other deck, or a transient
     point that does not finish, still fails the run.
 
+48. **Retime polarity read after the test-mode entry.** decision.sp read d
+    30 ns after the fifth rising edge (520.5 ns), past the test-mode entry at
+    540 ns, where d follows the PRBS. The reading agreed with the comparator
+    only because both were low at that clock. With the comparator's input
+    pair swapped (planted fault comparator_pair_swapped) the decision there
+    was high, and the block runs stopped on "output neither follows nor
+    inverts its input". d is now read 15 ns after the edge. Under the fault
+    the model then carries the inverted comparator (cmp_sign -1), runs away
+    at every level and reads stable_input -12.5 dBFS at every corner
+    (``signoff run signoff/khalba.toml --only =spec --items=stable_input`` on
+    a patched copy), so the fault is caught.
+
+49. **Band-edge tone lost under an offset.** The RV4 case of the model (row
+    model_offset_start) read -48.4 dBFS at ss_cold against -46 dBFS. At
+    -40 dBFS at the band edge the reading is set by the loop's limit cycles
+    more than by the DC loop. At ss_cold the same run with no offset reads
+    -50.5 dBFS, and replacing any one group of the ss_cold parameters by its
+    tt values (bridge residual, driver poles, sense poles, comparator
+    timing, driver common-mode kick, DC loop) moved the three readings (no
+    offset, +6 mV, -6 mV) by 5 to 20 dB either way (model runs on the block
+    parameters of the clean-clone run of commit 9c32377). Under an offset the
+    DC loop leaves a DC in the bitstream of about the offset over the loop's
+    range, and a short pattern of that mean can be a stable limit cycle that
+    a weak band-edge tone does not break. With a range 1.5 times larger, ff_hot
+    under +6 mV settled into the period-7 pattern 1100001 (mean -1/7), which
+    has nothing in the band. Three changes of the DC loop were run (table
+    below). The third, a range 1.25 times larger (600/795 kohm, about 22 mV
+    at the comparator), met the row at every corner and is kept. Its margin
+    at ff_hot is 0.2 dB, and the scans above show that a small change
+    elsewhere in the loop can take it away.
+
+    A pseudo-random dither at the DC loop's input (a new LFSR bit every
+    clock, as large as the loop's own level, low-passed by its 2 us filter)
+    made the reading robust in the model: every reading lay between -35 and
+    -44 dBFS at the three corners, both signs and 25 and 31.25 kHz above fc,
+    before and after the third change. It cost up to 2 dB of SQNR at ff_hot
+    (44.1 to 42.2 dB) and gained 1 to 2 dB at ss_cold. A square-wave dither
+    at fs/128 or fs/256 did not help. The dither needs the test-mode LFSR
+    running in normal mode and is not built.
+
+    .. list-table::
+       :header-rows: 1
+
+       * - DC loop
+         - Offset tone tt / ss_cold / ff_hot (dBFS)
+         - SQNR tt / ss_cold / ff_hot (dB)
+         - stable_cc6 tt / ss_cold / ff_hot (dBFS)
+       * - 600/750 kohm, 3 pF (before)
+         - -42.8 / -48.4 / -39.0
+         - 42.5 / 40.4 / 44.1
+         - -1.5 / -1 / -12.5
+       * - Attempt 1: 600/840 kohm, range 1.5 times
+         - -39.0 / -45.4 / -145.8
+         - 45.3 / 42.7 / 43.8
+         - -1.5 / -1 / -1.5
+       * - Attempt 2: 1.5 pF, about 1 us
+         - -44.2 / -51.2 / -50.1
+         - 44.9 / 44.3 / 42.6
+         - -1.5 / -1.5 / -1.5
+       * - Attempt 3: 600/795 kohm, range 1.25 times (kept)
+         - -40.0 / -41.7 / -45.8
+         - 44.4 / 41.4 / 43.6
+         - -1.5 / -1 / -2
+
+    The attempts were run with ``signoff run signoff/khalba.toml --only =spec
+    --items=model_offset_start`` on scratch copies of the tree after commit
+    9c32377 with note 48's change, each with its one change to
+    cells/khalba_dc_loop.spice; the first row is the clean-clone .ci/run of
+    commit 9c32377.
+
 The figures of the model rows at each stage are listed below, from
 ``signoff sim signoff/khalba.toml model`` on the states named (sqnr_db at
 -6 dBFS, 65536 clocks; stable_cc6_dbfs the worse of Cc 6% above and below).
@@ -509,6 +579,11 @@ The figures of the model rows at each stage are listed below, from
      - 42.5 / 40.4 / 44.1
      - -1.5 / -1 / -12.5
      - all three corners, clean-clone .ci/run of commit f9fbe63
+   * - Fourth change: the DC loop's range 1.25 times larger (note 49, kept),
+       aimed at the offset case
+     - 44.4 / 41.4 / 43.6
+     - -1.5 / -1 / -2
+     - all three corners, scratch copy (note 49)
 
 Before the attempts the model was used to find the loss. Setting the bridge
 residual, the common-mode path, the DC loop and the comparator kick to zero,
@@ -518,29 +593,33 @@ raising the sense and driver poles by 30% did the same. No modelled loss of
 the circuit accounts for the gap to 45 dB, so the row stays unmet. Its
 best figure at a single corner is 45.8 dB (attempt 3, ss_cold), where the
 same attempt reads 41.1 dB at tt; no attempt holds 45 dB at all three
-corners. The stable_cc6 row is missed at
-ff_hot by the design as it stands (-12.5 dBFS, no stable level with Cc 6%
-above C0) and met there by all three attempts (-1.5 dBFS), which were not
-kept for the rows they broke. Its reference, the SQNR with Cc exactly at
-C0, moves by about 2 dB from one parameter set to the next, so its margin is
-small either way: an earlier parameter set of the same comparator read
--1.5 dBFS at ff_hot.
+corners. The DC-loop changes of note 49 moved the SQNR by up to 3 dB at one
+corner too, in both directions, and none held 45 dB at all three corners.
 
-The offset case of the model (row model_offset_start) reads -48.4 dBFS at
-ss_cold against the -46 dBFS set for it, with -42.8 and -39.0 dBFS at tt
-and ff_hot: the tone is found, but 8 dB low, because at ss_cold the DC loop
-spends most of its range (about 16 mV at the comparator) on the 6 mV offset.
-With the DC loop's level turned over the tone is gone at every corner
-(-304 dBFS), which is what the planted fault dc_loop_divider_swapped.patch
-does; since its row misses without the fault, sign-off cannot judge the
-fault, and both stand on the pending list.
+The stable_cc6 row was missed at ff_hot before the DC loop's change
+(-12.5 dBFS, no stable level with Cc 6% above C0) and met there by all
+three sense-stage attempts (-1.5 dBFS), which were not kept for the rows
+they broke. With the kept DC loop it reads -2 dBFS at ff_hot. Its reference,
+the SQNR with Cc exactly at C0, moves by about 2 dB from one parameter set
+to the next, so its margin is small either way.
 
-A second model fault was tried: tests/faults/comparator_pair_swapped.patch
-swaps the gates of the comparator's input pair, which turns the loop's
-feedback over. It is not caught: the model's block runs stop on it, because
-the retime polarity check sees a decision that no longer follows the
-comparator's input, so stable_input gets no value, and a crash is no catch.
-It stays listed as a miss on the pending list.
+The planted fault dc_loop_divider_swapped.patch turns the DC loop's level
+over. In the model the tone is then gone at every corner (-304 dBFS, runs on
+the block parameters with dcl_v negated), and on transistors the offset_start
+bench holds the bit constant (offset_start_changes 0 at every corner on
+the tree before note 49's change, ``signoff run signoff/khalba.toml --only
+=spec --items=offset_start_changes`` on a patched copy, and 0 at tt after
+it, ``signoff sim signoff/khalba.toml offset_start --corner tt``). Sign-off
+judges it by model_offset_start, which missed without
+the fault until note 49's change and so could not judge it before; a second
+entry on offset_start_changes would add about eight minutes to each sign-off
+run and is not made.
+
+A second model fault, tests/faults/comparator_pair_swapped.patch, swaps the
+gates of the comparator's input pair, which turns the loop's feedback over.
+It first went uncaught, because the model's block runs stopped on a reading
+taken after the test-mode entry (note 48). With that mended the model runs
+away and stable_input reads -12.5 dBFS at every corner.
 
 The residue row of the sense stage (residue_pct) is read with the resonator
 connected. At tt the resonator's own current leaves 9 to 11 mV at the sample
@@ -561,8 +640,11 @@ on the pending list, with its figure.
 - The 45 dB SQNR row is missed by the model at every corner (section 5).
   The model finds no single loss of the circuit behind the gap; the next
   step is the fourth-order loop that the specification names for later.
-- The stable_cc6 row is missed at ff_hot and met by each sense-stage attempt
-  of section 5, none of which was kept.
+- The offset case (model_offset_start) is met with 0.2 dB at ff_hot, and
+  stable_cc6 with about 4 dB. Both readings are set by the loop's limit
+  cycles and move by several dB with small parameter changes (note 49). A
+  pseudo-random dither through the DC loop made the offset case robust in
+  the model; it needs the test-mode LFSR running in normal mode.
 - The sense residue row reads the sense output with the resonator connected
   and so mixes the bridge spike's tail with the resonator's own current. It
   should read the spike alone (spike_residue_pct), which the faster sense

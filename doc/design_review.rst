@@ -211,7 +211,7 @@ following table. Figures of the fixes are in the design notes, section 3.
      - blocks weak inputs
      - A DC loop low-passes the DAC drive (about 2 us) into a small
        auxiliary pair of the comparator, so a constant bit moves the
-       threshold against itself by up to about 18 mV. Its corner is 25 times
+       threshold against itself by up to about 22 mV. Its corner is 25 times
        below fc, and it is shorted out in test mode.
      - offset_start bench, 6 mV of each sign on one comparator input device,
        row offset_start_changes; modulator prints ones_share; the same case

@@ -379,10 +379,12 @@ def decision_timing(table, vdd):
     figures["cmp_delay_s"] = max(delays)
 
     # normal mode: the DAC follows the decisions of the third and fourth clocks
+    # d is read 15 ns after the edge, because test mode takes over at 540 ns,
+    # 19.5 ns after the fifth rising edge
     pairs = []
     for edge in rises[3:5]:
         pairs.append((level_at(time, comp, edge - 1e-9, vdd, "comp before clk"),
-                      level_at(time, drive, edge + 30e-9, vdd, "d after clk")))
+                      level_at(time, drive, edge + 15e-9, vdd, "d after clk")))
     figures["rt_polarity"] = same_or_inverted(pairs, "retime")
 
     # one delay for the model, the mean of a rising and a falling edge

@@ -398,6 +398,24 @@ def test_decision_timing_reads_an_inverted_retime():
     assert figures["rt_test_polarity"] == -1
 
 
+def test_decision_timing_reads_an_inverted_comparator_before_test_mode():
+    # decisions high, low, high, so d is high before the test-mode entry at
+    # 540 ns and low after it until the PRBS comes in at 583 ns
+    table = decision_table(2.8e-9, 2.6e-9)
+    time = table["time"]
+    rises = [20.5e-9 + k * 125e-9 for k in range(6)]
+    falls = [83e-9 + k * 125e-9 for k in range(6)]
+    table["v(comp)"] = VDD - edges(time, [rises[2] + 2.8e-9, rises[3] + 2.6e-9])
+    drive = VDD - edges(time, [rises[3] + 4.6e-9, rises[4] + 4.8e-9, 540.5e-9,
+                               falls[4] + 4.7e-9, falls[5] + 4.9e-9])
+    current = 5e-6 * (drive - VDD / 2) / (VDD / 2)
+    table.update({"v(dac_d)": drive, "i(vsump)": current, "i(vsumn)": -current})
+    figures = params.decision_timing(table, VDD)
+    assert figures["rt_polarity"] == 1
+    assert figures["rt_test_polarity"] == 1
+    assert figures["cmp_delay_s"] == approx(2.8e-9, abs=1e-12)
+
+
 def test_decision_timing_fails_on_a_short_run():
     table = decision_table(2.8e-9, 2.6e-9)
     short = {name: values[: len(values) // 2] for name, values in table.items()}
