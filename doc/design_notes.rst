@@ -387,8 +387,8 @@ results are given below.
      - Margins 61.6 to 89.6 degrees and CMFB margins 67.7 to 78.2 at the
        four crossings that ran. The output common-mode error reads 20.9 mV
        at ff_cold_low, over the 20 mV row, and 17.4 to 17.6 mV at three
-       others. Not yet mended; listed as pending. The two ff_hot crossings
-       were stopped unfinished.
+       others. It stayed on the pending list until the second run below.
+       The two ff_hot crossings were stopped unfinished.
    * - trim
      - Feedthrough under -49 dB at all six. At the three low-cap crossings
        the code runs out (15, leaving +1.7%), because the schematic array
@@ -409,6 +409,40 @@ results are given below.
        errors, hold margin 1.9 to 2.4 ns, decision settled 0.12 to 1.82 ns
        before the DAC edge. The two ss crossings at 85 C are the thinnest
        (0.12 and 0.15 ns).
+
+The same benches were run again at the six crossings on commit 18dd75f,
+with the driver, the sense stage and the Cc array extracted (``signoff sim
+runs/crossed.toml driver_loop sense_loop trim comparator dac retime startup
+--corner`` with the six crossings, three cores). Every run finished and the
+results are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Result
+   * - driver_loop
+     - Margin 60.6 to 71.0 degrees, CMFB margin 89.0 to 95.4, settling 25.8
+       to 41.6 ns, 128 to 153 uA.
+   * - sense_loop
+     - Margin 56.9 to 87.7 degrees (ss_hot_low the lowest), CMFB margin 58.3
+       to 74.8. The output common-mode error is 2.4 to 10.6 mV (10.6 mV at
+       ff_cold_low, against 20.9 mV on the first run's schematic). The
+       residue reads 1.4 to 5.1% at the ss and ff_cold crossings and 7.6%
+       at both ff_hot crossings, over its 5% project row as at ff_hot.
+   * - trim
+     - Codes 2 (cap high) and 14 (cap low), residual 0.7 to 1.2%,
+       feedthrough -46.8 to -48.5 dB. No crossing runs out of code on the
+       extracted array.
+   * - comparator
+     - aux_gain 0.087 to 0.094 V/V, four decisions right, 1.8 to 2.1 ns.
+   * - dac
+     - Worst half error 0.51 to 0.93%, 22.7 to 23.2 uA.
+   * - startup
+     - Settles in 1.75 to 2.5 us with 6 to 21 bit changes.
+   * - retime
+     - No decision or bit errors, hold margin 1.6 to 1.8 ns, decision
+       settled 0.89 to 2.18 ns before the DAC edge.
 
 5. The model
 ------------
@@ -678,5 +712,5 @@ on the pending list, with its figure.
   quarter faster); the other benches keep the default solver.
 - The 300-clock benches run at reltol 1e-3, whose tolerance reads as noise
   in an SQNR (note 46); they read no SQNR.
-- The crossed corners are to be run again on the extracted blocks (section
-  4).
+- The sense residue at the ff_hot crossings reads 7.6% (section 4), with
+  the same cause as at ff_hot.
