@@ -415,11 +415,13 @@ The pictures below are made from the GDS by scripts/layout_png.py
 ------------------------
 
 - The model does not meet the 45 dB SQNR row at any corner; the loop reads
-  41.4 to 44.4 dB at -6 dBFS, 65536 clocks (results table). The model finds
-  no single loss of the circuit behind the gap, and neither three
-  sense-stage attempts nor three changes of the DC loop held 45 dB at every
-  corner (design notes, section 5). The 49 dB stretch row needs the
-  fourth-order loop.
+  41.4 to 44.4 dB at -6 dBFS and fc + 10 kHz, 65536 clocks (results table),
+  and 43.9 to 45.2 dB averaged over tones from fc + 4 to fc + 25 kHz. The
+  third harmonic of the row's tone folds back into the channel at
+  fc - 30 kHz, where the loop gain is lowest, and the DC loop's ripple costs
+  about 2 dB at tt and ff_hot. Neither three sense-stage attempts nor three
+  changes of the DC loop held 45 dB at every corner (design notes,
+  section 5). The 49 dB stretch row needs the fourth-order loop.
 - With Cc 6% off C0 the stable range reaches -2 dBFS at ff_hot. The
   reading moves by several dB with small changes of the loop's parameters,
   so the trim should be kept within a few percent of C0.

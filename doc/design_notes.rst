@@ -630,6 +630,21 @@ same attempt reads 41.1 dB at tt; no attempt holds 45 dB at all three
 corners. The DC-loop changes of note 49 moved the SQNR by up to 3 dB at one
 corner too, in both directions, and none held 45 dB at all three corners.
 
+Read over eight tones from fc + 4 kHz to fc + 25 kHz (65536 clocks each,
+model on the block parameters of the kept state), the loop averages 45.2,
+44.5 and 43.9 dB at tt, ss_cold and ff_hot, and the row's tone at
+fc + 10 kHz is among the lowest at every corner. Its third harmonic folds
+back to fc - 30 kHz, inside the channel, where the resonator's loop gain is
+lowest: that product reads -55.6, -49.0 and -60.5 dBFS and costs 1.2, 3.6
+and 0.3 dB of the SQNR. Tones above fc + 10.4 kHz fold outside the channel
+and read 45 to 48 dB at ss_cold. Switching off each modelled nonlinearity in
+turn (driver slew, sense clip, comparator kick, driver common-mode kick,
+bridge common-mode path) moved the product by 0.3 dB at most, so it belongs
+to the 1-bit loop itself. The DC loop's ripple at fc costs about 2 dB of the
+eight-tone mean at tt and ff_hot (47.1 and 45.8 dB with its level cut to 1%)
+and nothing at ss_cold. A DC loop with a second pole would keep its range
+and cut that ripple; it is not tried here.
+
 The stable_cc6 row was missed at ff_hot before the DC loop's change
 (-12.5 dBFS, no stable level with Cc 6% above C0) and met there by all
 three sense-stage attempts (-1.5 dBFS), which were not kept for the rows
@@ -672,8 +687,10 @@ The items below are known and stay open. Each one that affects a row is also
 on the pending list, with its figure.
 
 - The 45 dB SQNR row is missed by the model at every corner (section 5).
-  The model finds no single loss of the circuit behind the gap; the next
-  step is the fourth-order loop that the specification names for later.
+  The row's tone folds its third harmonic into the channel, and the DC
+  loop's ripple at fc costs about 2 dB at tt and ff_hot. A second pole in
+  the DC loop is the next circuit step; the fourth-order loop that the
+  specification names for later is the step after it.
 - The offset case (model_offset_start) is met with 0.2 dB at ff_hot, and
   stable_cc6 with about 4 dB. Both readings are set by the loop's limit
   cycles and move by several dB with small parameter changes (note 49). A
