@@ -136,13 +136,21 @@ khalba_retime      kit flip-flops, mux, ten delay cells and DAC    4.8 uA
                    switch drivers
 =================  ==============================================  ==========
 
+The loop gains of the driver and the sense amplifier at the three corners
+are plotted below, from the driver_loop and sense_loop benches (``make
+plots`` on the tree of commit 18dd75f). Their phase margins are the rows
+driver_pm and sense_pm of section 6.
+
+.. image:: driver_loop_gain.png
+.. image:: sense_loop_gain.png
+
 6. Results
 ----------
 
 The table below holds every row of the specification and of the project
 at every corner where it is judged, with the worst sample where a row takes
 mismatch samples. The figures come from ``signoff run signoff/khalba.toml``
-in the clean-clone ``.ci/run`` of commit f9fbe63. The source
+in the clean-clone ``.ci/run`` of commit 530d6b2. The source
 column tells how each figure was made: "transistors" is the whole modulator
 or a block bench in ngspice with the driver, the sense amplifier and the Cc
 array as extracted layout (capacitance only) and the other blocks as
@@ -226,23 +234,23 @@ and reads the tone in the bitstream.
 
 The agreement bench runs the make typ modulator on transistors at tt, then
 the model with the same tone, trim code (7) and window. Its peak sense output
-is 0.58 dB under the transistors' (33.8 against 36.2 mV), within the
+is 0.13 dB under the transistors' (33.8 against 34.3 mV), within the
 specification's 1 dB. The comparator's regeneration kick sets much of the peak, so
 the model carries it, and both peaks are read on the same 1 ns grid.
 
-Over the 2048 clocks of ``make long`` the model reads 44.9 dB at tt (the
-model bench's figure sqnr_2048_db) and ``make long`` on transistors 42.8 dB
+Over the 2048 clocks of ``make long`` the model reads 46.0 dB at tt (the
+model bench's figure sqnr_2048_db) and ``make long`` on transistors 43.6 dB
 (``signoff sim signoff/khalba.toml modulator_long --corner tt`` on the
-circuit of commit 852248d, reltol 1e-4), 2.1 dB apart. The long run sets
+circuit of commit 18dd75f, reltol 1e-4), 2.4 dB apart. The long run sets
 reltol 1e-4 for itself: at ngspice's 1e-3 the same record read 37.5 dB and
 at 1e-4 44.3 dB on the circuit before the comparator repair (design notes,
 note 46). A 2048-clock record has 16 bins in the channel, so one reading
 scatters by several dB: twelve 2048-clock windows of one model run read
 41.9 to 48.4 dB.
 
-The plots below were made by ``make plots`` from the model's runs: the
-bitstream spectrum at -6 dBFS at tt, and the SQNR against input level at the
-three corners (16384 clocks a level).
+The plots below were made by ``make plots`` on the tree of commit 18dd75f
+from the model's runs: the bitstream spectrum at -6 dBFS at tt, and the SQNR
+against input level at the three corners (16384 clocks a level).
 
 .. image:: model_spectrum.png
 .. image:: model_sqnr.png
@@ -480,6 +488,8 @@ The whole ``.ci/run`` of commit 852248d took 23.5 minutes on 8 cores, with
 one other simulation running beside it on the same machine. The run of
 commit f9fbe63, with the same figures and nothing beside it, took 18.6
 minutes; the run of commit fe8913d took 30.1 minutes with four beside it.
-The test-mode runs, two whole modulators with the correlator co-simulated,
-set the critical path. ``make long`` takes about 60 CPU minutes at tt with
+The run of commit 530d6b2, with nothing beside it, took 22.6 minutes: 744 s
+for the rows and 593 s for the planted faults, two of which now run the
+model bench at every corner. In the rows the test-mode runs, two whole
+modulators with the correlator co-simulated, set the critical path. ``make long`` takes about 60 CPU minutes at tt with
 its reltol of 1e-4.

@@ -490,7 +490,8 @@ the transistors.
     benches/modulator_long.sp now sets reltol 1e-4 for itself, at about
     twice the CPU time (60 minutes at tt). On the circuit of commit 852248d
     it reads 42.8 dB, 2.1 dB under the model's 44.9 dB over the same
-    clocks. The 300-clock benches keep
+    clocks, and on the circuit of commit 18dd75f (note 49's DC loop)
+    43.6 dB, 2.4 dB under the model's 46.0 dB. The 300-clock benches keep
     1e-3; they read the tone, the peak and the decisions, not the SQNR.
 
 47. **Block runs stopped by the comparator's latch.** With the standard-Vt
@@ -617,7 +618,8 @@ The figures of the model rows at each stage are listed below, from
        aimed at the offset case
      - 44.4 / 41.4 / 43.6
      - -1.5 / -1 / -2
-     - all three corners, scratch copy (note 49)
+     - all three corners, scratch copy (note 49), and the same figures in
+       the clean-clone .ci/run of commit 530d6b2
 
 Before the attempts the model was used to find the loss. Setting the bridge
 residual, the common-mode path, the DC loop and the comparator kick to zero,

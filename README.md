@@ -33,7 +33,7 @@ constant.
 ## Results
 
 The figures below come from `signoff run signoff/khalba.toml` in the
-clean-clone `.ci/run` of commit f9fbe63, which exited 0 in 18.6 minutes on
+clean-clone `.ci/run` of commit 530d6b2, which exited 0 in 22.6 minutes on
 8 cores (`signoff/khalba.toml` SIGNOFF OPEN, the three drawn blocks' own
 configurations SIGNOFF PASS), with the driver, the sense amplifier and
 the Cc array as extracted layout (capacitance only) and every other block as
@@ -45,13 +45,14 @@ pending list with its figure.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| In-band SQNR at -6 dBFS (dB) | at least 45 | 42.5 | 40.4 | 44.1 | model (missed) |
+| In-band SQNR at -6 dBFS (dB) | at least 45 | 44.4 | 41.4 | 43.6 | model (missed) |
 | Largest stable input (dBFS) | at least -3 | -1 | -0.5 | -1 | model |
-| Largest stable input, Cc 6% off C0 (dBFS) | at least -6 | -1.5 | -1 | -12.5 | model (missed at ff_hot) |
-| Model peak sense output against transistors (dB) | -1 to 1 at tt | -0.58 | | | model and transistors |
-| Bitstream tone at -6 dBFS (dBFS) | -7 to -5 | -5.97 | -6.22 | -5.89 | transistors |
-| Peak sense output (V diff) | at most 0.6 | 0.036 | 0.045 | 0.046 | transistors |
-| Supply current (uA) | at most 410 at tt | 279 | | | transistors |
+| Largest stable input, Cc 6% off C0 (dBFS) | at least -6 | -1.5 | -1 | -2 | model |
+| Band-edge tone at -40 dBFS from rest, 6 mV offset (dBFS, project) | at least -46 | -40.0 | -41.7 | -45.8 | model |
+| Model peak sense output against transistors (dB) | -1 to 1 at tt | -0.13 | | | model and transistors |
+| Bitstream tone at -6 dBFS (dBFS) | -7 to -5 | -6.01 | -6.23 | -5.76 | transistors |
+| Peak sense output (V diff) | at most 0.6 | 0.034 | 0.039 | 0.047 | transistors |
+| Supply current (uA) | at most 410 at tt | 278 | | | transistors |
 | Driver phase margin (deg) | at least 55 | 63.8 | 62.7 | 68.3 | transistors |
 | Sense phase margin (deg) | at least 55 | 71.1 | 85.6 | 60.7 | transistors |
 | Feedthrough at 1.25 fc, worst of 10 samples (dB) | at most -40 | -50.0 | -47.2 | -46.6 | transistors |
@@ -62,9 +63,10 @@ pending list with its figure.
 | Offset of sense stage and comparator, sigma of 20 (mV, project) | at most 2 | 1.77 | | | transistors |
 | Sense residue one clock after a DAC swap (%, project) | at most 5 | 2.7 | 5.7 | 6.9 | transistors (missed) |
 
-The model is 0.6 dB under the transistors' peak sense output at tt. Over the
-2048 clocks of `make long` it reads 44.9 dB and the transistors 42.8 dB, at
-the reltol of 1e-4 that the long run needs (doc/datasheet.rst, section 7).
+The model is 0.13 dB under the transistors' peak sense output at tt. Over
+the 2048 clocks of `make long` it reads 46.0 dB and the transistors 43.6 dB
+(commit 18dd75f's circuit), at the reltol of 1e-4 that the long run needs
+(doc/datasheet.rst, section 7).
 
 ## Set-up and commands
 
