@@ -678,9 +678,14 @@ against a bridge spike of about 100 mV, and in the present design the
 spike's slow tail cancels most of it (at ss_cold, the old comparator's own
 disturbance did; section 6). Attempts 1 and 2 settled the spike
 itself faster (spike_residue_pct 3.1% at tt against 6.9%), which uncovered
-the resonator's part and raised residue_pct. The row reads the wrong
-figure for the settling it was meant to bound; it is left as it is in this
-change and stays on the pending list where it is missed.
+the resonator's part and raised residue_pct. At ss_cold the spike alone
+settles to 0.5% of its peak (spike_residue_pct, clean-clone run of commit
+530d6b2), so the 5.7% there is the resonator's own current at the sample,
+which no faster sense stage removes; at tt and ff_hot the spike alone
+leaves 6.4% and 9.4%. The row reads the wrong figure for the settling it
+was meant to bound. It is left as it is, since a row is not changed to
+pass, and stays on the pending list with two recorded sense-stage attempts
+and this analysis.
 
 6. Open items
 -------------
