@@ -111,6 +111,11 @@ the main one, on a core each. Other targets are listed below.
 | `make core` | the drawn driver, sense amplifier and Cc array, as build/gds/CELL.gds |
 | `make pictures` | doc/CELL.png from each drawn cell |
 
+`signoff sim` ends with a non-zero status when a row that it judges is
+missed, so `make model` does while the SQNR row is missed. `make plots`
+does not stop on a missed row; its plot scripts fail on any run that left no
+data.
+
 ## Documents
 
 | Document | Contents |
