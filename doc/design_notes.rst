@@ -684,8 +684,34 @@ settles to 0.5% of its peak (spike_residue_pct, clean-clone run of commit
 which no faster sense stage removes; at tt and ff_hot the spike alone
 leaves 6.4% and 9.4%. The row reads the wrong figure for the settling it
 was meant to bound. It is left as it is, since a row is not changed to
-pass, and stays on the pending list with two recorded sense-stage attempts
-and this analysis.
+pass.
+
+A third attempt aimed at the residue shortened Rf Cf by making the
+feedback capacitors 20% smaller (8.9 um plates). It was run on the
+schematic beside the unchanged schematic (``signoff sim
+signoff/khalba.toml sense_loop --schematic``, scratch copies of commit
+11ba0a6), because the extracted netlist does not follow a schematic change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sense stage (schematic)
+     - residue_pct tt / ss_cold / ff_hot (%)
+     - spike_residue_pct tt / ss_cold / ff_hot (%)
+     - sense_pm tt / ss_cold / ff_hot (deg)
+   * - As kept, 9.95 um plates
+     - 0.96 / 9.41 / 3.22
+     - 6.48 / 0.30 / 5.13
+     - 74.6 / 87.9 / 64.5
+   * - Attempt: 8.9 um plates
+     - 2.70 / 13.05 / 2.97
+     - 7.89 / 4.39 / 4.77
+     - 66.3 / 78.9 / 57.3
+
+The unchanged stage reads 9.4% at ss_cold on the schematic against 5.7%
+extracted, and the attempt 13.1%, so the figure swings by several percent
+with the layout's parasitics alone. The attempt was not kept. The row stays
+on the pending list with these three attempts and the analysis above.
 
 6. Open items
 -------------
