@@ -353,7 +353,7 @@ def test_polarity_follows_or_inverts_and_fails_when_mixed():
         params.same_or_inverted([(True, True), (False, True)], "test")
 
 
-def decision_table(rise_delay, fall_delay, inverted=False):
+def decision_table(rise_delay, fall_delay, inverted=False, comparator_inverted=False):
     """Clock, comparator, d and DAC current as decision.sp schedules them."""
     time = np.arange(0, 730e-9, 10e-12)
     period = 125e-9
@@ -369,6 +369,11 @@ def decision_table(rise_delay, fall_delay, inverted=False):
     prbs = edges(time, [560e-9, 620e-9])
     d_times = [rises[3] + 4.6e-9, rises[4] + 4.8e-9, falls[4] + 4.7e-9, falls[5] + 4.9e-9]
     drive = edges(time, d_times)
+    if comparator_inverted:
+        # decisions high, low, high, so d is high until the test-mode entry at
+        # 540 ns, then low until the PRBS comes in at 583 ns
+        comp = VDD - comp
+        drive = VDD - edges(time, sorted(d_times + [540.5e-9]))
     if inverted:
         drive = VDD - drive
     current = 5e-6 * (drive - VDD / 2) / (VDD / 2)
@@ -399,17 +404,7 @@ def test_decision_timing_reads_an_inverted_retime():
 
 
 def test_decision_timing_reads_an_inverted_comparator_before_test_mode():
-    # decisions high, low, high, so d is high before the test-mode entry at
-    # 540 ns and low after it until the PRBS comes in at 583 ns
-    table = decision_table(2.8e-9, 2.6e-9)
-    time = table["time"]
-    rises = [20.5e-9 + k * 125e-9 for k in range(6)]
-    falls = [83e-9 + k * 125e-9 for k in range(6)]
-    table["v(comp)"] = VDD - edges(time, [rises[2] + 2.8e-9, rises[3] + 2.6e-9])
-    drive = VDD - edges(time, [rises[3] + 4.6e-9, rises[4] + 4.8e-9, 540.5e-9,
-                               falls[4] + 4.7e-9, falls[5] + 4.9e-9])
-    current = 5e-6 * (drive - VDD / 2) / (VDD / 2)
-    table.update({"v(dac_d)": drive, "i(vsump)": current, "i(vsumn)": -current})
+    table = decision_table(2.8e-9, 2.6e-9, comparator_inverted=True)
     figures = params.decision_timing(table, VDD)
     assert figures["rt_polarity"] == 1
     assert figures["rt_test_polarity"] == 1
