@@ -12,7 +12,7 @@ CORNERS  := tt ss_cold ff_hot
 # test-mode runs on transistors shorten the settle wait
 SHORT_SETTLE := 8
 
-.PHONY: all setup typ long noise plots crossed corners testmode core pictures model agreement logic flow check unit clean
+.PHONY: all setup typ long noise plots crossed corners testmode core pictures model model_case agreement logic flow check unit clean
 
 TOOLS    := ngspice iverilog verilator yosys openroad magic klayout signoff
 
@@ -48,9 +48,13 @@ $(COSIM)/khalba_testmode_short.vvp: $(RTL)
 typ: setup all core
 	signoff sim $(CONFIG) modulator --corner tt
 
-# 2048 clocks after 100, tone on the bin nearest fc + 10 kHz
+# 2048 clocks after 100 at three tones on FFT bins, three ngspice runs side
+# by side (about 60 CPU minutes each), and the model over the same windows;
+# build/long.txt holds the figures and names the run
 long: setup all core
-	signoff sim $(CONFIG) modulator_long --corner tt
+	signoff sim $(CONFIG) long --corner tt --out $(BUILD)/long
+	cp $(BUILD)/long/spec/long/tt/long.txt $(BUILD)/long.txt
+	cat $(BUILD)/long.txt
 
 # in-band noise from .noise, loop open, at tt
 noise: setup core
@@ -121,9 +125,19 @@ pictures: core
 	    klayout -zz -r scripts/layout_png.py -rd gds=$(GDS)/$$cell.gds -rd png=doc/$$cell.png || exit 1; \
 	done
 
-# real-number model: block runs, SQNR and stable range at every corner
+# real-number model at every corner; build/model/figures.csv holds every
+# model figure that the documents quote and names the commit. signoff sim
+# ends non-zero on a missed row, so the figures script checks the run instead
 model: setup core
-	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot --out $(BUILD)/model
+	-signoff sim $(CONFIG) model model_level --corner tt,ss_cold,ff_hot --out $(BUILD)/model
+	$(PYTHON) scripts/model_figures.py $(BUILD)/model --out $(BUILD)/model/figures.csv
+
+# the model's parameter case for the logic bench and the tests, from the
+# block runs of the present circuit at tt
+model_case: setup core
+	signoff sim $(CONFIG) model_params --corner tt --out $(BUILD)/model_case
+	$(PYTHON) scripts/model_params.py --copy $(BUILD)/model_case/spec/model_params/tt/model.params \
+	    --out tests/cases/model_tt.params --comment "written by make model_case"
 
 # the model against the make typ modulator on transistors, at tt
 agreement: setup all core

@@ -36,23 +36,26 @@ rinn inn_source inn 1k
 vclk clk_source 0 pulse(0 {vdd} 0 1n 1n {0.5/fs - 1n} {1/fs})
 rclk clk_source clk 50
 
+* reset over the first two clocks, so the DC loop starts from mid-range
+vrst rst_n 0 pwl(0 0 {2.25/fs} 0 {2.25/fs + 1n} {vdd})
+
 * static pins
 vtrim3 trim3 0 {vdd * floor(code/8)}
 vtrim2 trim2 0 {vdd * (floor(code/4) - 2*floor(code/8))}
 vtrim1 trim1 0 {vdd * (floor(code/2) - 2*floor(code/4))}
 vtrim0 trim0 0 {vdd * (code - 2*floor(code/2))}
 vtest test_en 0 0
-vrst rst_n 0 {vdd}
 vprbs prbs 0 0
 
 * ------------------------------------------------------------------------------
 * Off-chip resonator and pads
 * ------------------------------------------------------------------------------
 
-* motion = 0 opens the motional arm for the trim search
-rm dp mems1 {5k / motion}
+* motion = 0 opens the motional arm for the trim search, at Cm, because a
+* series resistance of 5e12 ohm left the arm's inner nodes with no DC path
+rm dp mems1 5k
 lm mems1 mems2 0.358
-cm mems2 sp 17.7f
+cm mems2 sp {17.7f * motion}
 c0 dp sp 2p
 cpad_dp dp 0 1p
 cpad_sp sp 0 1p
@@ -63,6 +66,10 @@ cpad_sp sp 0 1p
 
 xdut vdd 0 inp inn ibias clk dp sp trim3 trim2 trim1 trim0 test_en rst_n prbs comp bit khalba
 cload_comp comp 0 5f
+
+* The comparator's SR latch holds through the reset phase and has two stable
+* states, so its state is given for the operating point.
+.nodeset v(comp)=0 v(xdut.comp_b)={vdd}
 cload_bit bit 0 5f
 
 * full-scale replica: the DAC cell at the corner into mid-rail, on its own supply

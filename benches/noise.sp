@@ -44,10 +44,11 @@ vclkc   clkc   0 0
 * Off-chip resonator and pads
 * ------------------------------------------------------------------------------
 
-* motion = 0 opens the motional arm for the trim search
-rm      dp    mems1 {5k / motion}
+* motion = 0 opens the motional arm for the trim search, at Cm, so the
+* arm's inner nodes keep their DC path
+rm      dp    mems1 5k
 lm      mems1 mems2 0.358
-cm      mems2 sp    17.7f
+cm      mems2 sp    {17.7f * motion}
 c0      dp    sp    2p
 cpad_dp dp    0     1p
 cpad_sp sp    0     1p

@@ -36,7 +36,7 @@ xdut   vddr 0 clk rst_n test_en q prbs bit d db clkc khalba_retime
 
 * The DC loop only loads d and db here. Its outputs would move the threshold
 * by the pattern's own mean and turn the 2 mV decisions over.
-xloop  vdd 0 d db test_en loop_p loop_n khalba_dc_loop
+xloop  vdd 0 ibias rst_n d db test_en loop_p loop_n khalba_dc_loop
 
 * DAC and DC loop as the switch load
 iref   vdd   ibias 10u

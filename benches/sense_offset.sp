@@ -38,6 +38,11 @@ xcomparator vdd 0 clkc outp outn vcm vcm q qb khalba_comparator
 cq  q  0 10f
 cqb qb 0 10f
 
+* The comparator's SR latch holds through the reset phase and has two stable
+* states, so its state is given for the operating point. The first
+* decision overwrites the latch.
+.nodeset v(q)=0 v(qb)={vdd}
+
 .control
 set num_threads=1
 save v(outp) v(outn) v(vcm) v(clkc) v(q)

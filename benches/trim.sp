@@ -45,14 +45,21 @@ vsense_n sn sn_in 0
 xsense vdd 0 ibias vcm test_en sp_in sn_in sense_p sense_n sense_p sense_n sense_tail sense_tail khalba_sense
 xcomparator vdd 0 clkc sense_p sense_n vcm vcm comp comp_b khalba_comparator
 
+* The comparator's SR latch holds through the reset phase and has two stable
+* states, so its state is given for the operating point.
+.nodeset v(comp)=0 v(comp_b)={vdd}
+
 * ------------------------------------------------------------------------------
 * Off-chip resonator and pads
 * ------------------------------------------------------------------------------
 
-* motion = 0 opens the motional arm, leaving C0 alone against the bridge
-rm dp mems1 {5k / motion}
+* motion = 0 opens the motional arm, leaving C0 alone against the bridge. The
+* arm is opened at Cm, because a series resistance of 5e12 ohm left its two
+* inner nodes with no DC path and sent the operating point to ngspice's
+* transient fallback.
+rm dp mems1 5k
 lm mems1 mems2 0.358
-cm mems2 sp 17.7f
+cm mems2 sp {17.7f * motion}
 c0 dp sp 2p
 cpad_dp dp 0 1p
 cpad_sp sp 0 1p

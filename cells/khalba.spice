@@ -19,7 +19,7 @@ xbridge vdd vss dp dn sp sn trim3 trim2 trim1 trim0 khalba_cc_array
 * the sense stage's loop-break ports are joined here
 xsense vdd vss ibias vcm test_en sp sn sense_p sense_n sense_p sense_n sense_tail sense_tail khalba_sense
 xcomparator vdd vss clkc sense_p sense_n auxp auxn comp comp_b khalba_comparator
-xdcloop vdd vss dac_d dac_db test_en auxp auxn khalba_dc_loop
+xdcloop vdd vss ibias rst_n dac_d dac_db test_en auxp auxn khalba_dc_loop
 xretime vdd vss clk rst_n test_en comp prbs bit dac_d dac_db clkc khalba_retime
 
 * wire loads

@@ -84,7 +84,7 @@ xccd vdd vss dn sn sn  trim3 trim2 trim1 trim0 trim3_b trim2_b trim1_b trim0_b k
 * sp ground balance for the open Cd bottom plates
 * An open Cd unit puts its bottom-plate wiring and switch junctions, 11 to
 * 14 fF drawn, on sn, so each open bit hangs 11.5 fF a unit on sp from a
-* clamped plate; a closed bit leaves its plate floating on an off clamp.
+* clamped plate.
 xcg0 sp ground0 sky130_fd_pr__cap_mim_m3_1 w=2.4  l=2.4
 xcg1 sp ground1 sky130_fd_pr__cap_mim_m3_1 w=3.24 l=3.24
 xcg2 sp ground2 sky130_fd_pr__cap_mim_m3_1 w=4.65 l=4.65
@@ -93,6 +93,17 @@ xgc0 ground0 trim0_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.
 xgc1 ground1 trim1_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xgc2 ground2 trim2_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xgc3 ground3 trim3_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* plate shorts
+* A closed bit ties its balance plate to sp, so the plate has a DC path and
+* the shorted MIM adds nothing. Left on an off clamp alone, the plate had no
+* DC path, and ngspice's operating point fell back to a transient one.
+* Minimum size, because each adds its drain junction, about 0.3 fF, to sp
+* at every code.
+xgs0 ground0 trim0 sp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xgs1 ground1 trim1 sp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xgs2 ground2 trim2 sp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xgs3 ground3 trim3 sp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * balance for the off-chip pad and board
 * 1 pF on dn matches the 1 pF that dp carries outside

@@ -25,6 +25,13 @@ xinn   noden  inn    tail   vss  sky130_fd_pr__nfet_01v8     w=8  l=2    ad=2.32
 xauxp  nodep  auxp   tail   vss  sky130_fd_pr__nfet_01v8     w=1.2 l=3   ad=0.348 as=0.348 pd=2.98 ps=2.98
 xauxn  noden  auxn   tail   vss  sky130_fd_pr__nfet_01v8     w=1.2 l=3   ad=0.348 as=0.348 pd=2.98 ps=2.98
 
+* tail leaker
+* In the reset phase the tail was held only by the pair's and the switch's
+* leakage, and ngspice's operating point fell back to a transient one. This
+* long diode holds it near 0.5 V with 6 nA at tt (51 nA at ff_hot), which the
+* precharge pfets supply; it steals nothing noticeable in a decision.
+xleak  tail   tail   vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=8  ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 * cross-coupled nmos
 xlatn1 outm   outp   nodep  vss  sky130_fd_pr__nfet_01v8     w=2  l=0.5  ad=0.58 as=0.58 pd=4.58  ps=4.58
 xlatn2 outp   outm   noden  vss  sky130_fd_pr__nfet_01v8     w=2  l=0.5  ad=0.58 as=0.58 pd=4.58  ps=4.58

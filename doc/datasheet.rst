@@ -21,10 +21,11 @@ so the NRZ pulse starts one clock after the sample. A '1' adds DAC current of
 the sign of a positive input. With the two clocks of delay this is negative
 feedback at fc. The DAC edge is delayed by ten kit delay cells (3 to 4% of a
 clock), so that it reaches the sense output only after the comparator has
-decided. A DC loop low-passes the DAC drive (about 2 us) into a small
-auxiliary pair of the comparator, so a constant bit moves the threshold
-against itself by up to about 22 mV and a quantizer offset cannot hold the
-bitstream constant.
+decided. A DC loop integrates the DAC drive in a charge pump and moves the
+comparator's threshold, through a small auxiliary pair, by about 0.1 mV a
+clock against each bit, over a range of 12.7 to 22.4 mV. A quantizer offset
+within that range can neither hold the bitstream constant nor leave a mean
+in it.
 
 A real-number SystemVerilog model of the loop, whose parameters come from
 block runs at each corner, judges the SQNR and stability rows (section 7).
@@ -36,7 +37,7 @@ through the kit's OpenROAD flow.
 
 The signal path is shown below. The input current and the DAC current add
 at the driver's virtual grounds; the comparator's decision is retimed onto
-the DAC one clock after its sample, and the DC loop feeds the low-passed DAC
+the DAC one clock after its sample, and the DC loop feeds the integrated DAC
 drive to the comparator's auxiliary pair.
 
 ::
@@ -125,8 +126,9 @@ khalba_sense       TIA, 48/2 lvt pair, Rs 1.2 kohm, Rf 100 kohm     86 uA
                    CMFB, start-up circuit (drawn)
 khalba_comparator  StrongARM with a standard-Vt 8/2 pair and a     2.6 uA
                    1.2/3 auxiliary pair, NOR SR latch
-khalba_dc_loop     600/795 kohm cross divider and 3 pF, shorted    2.6 uA
-                   in test mode
+khalba_dc_loop     charge pump of about 22 nA into 2 x 5 pF, its   1.6 uA
+                   own CMFB, held in test mode, mid-range on
+                   reset
 khalba_dac         1-bit current steering, +/-5 uA a leg,          23 uA
                    cascoded halves
 khalba_cc_array    Cc_a, Cc_b, Cd: 4 x 14.25 um plates plus 15 x   none
@@ -170,8 +172,11 @@ mismatch samples at each corner, the test-mode rows 3 and the offset row 20.
 --------------------
 
 The model is real-number SystemVerilog, one module a block, under model/.
-Every block runs on a 1 ns step; the comparator, the retime flip-flops and
-the test-mode logic run on the clock's edges. The equations are listed
+The analog blocks are evaluated in signal order within each 1 ns step, so
+the chain adds no delay of its own, and the DAC's mean current over a step
+follows the exact time of its edge. The comparator samples between steps,
+and the retime flip-flops, the DC loop and the test-mode logic run on the
+clock's edges. The equations are listed
 below, with the differential quantities taken P minus N.
 
 ==========  =====================================================================
@@ -179,21 +184,23 @@ Block       Equation
 ==========  =====================================================================
 input       i_in = v_in / (2 R_leg), R_leg the input leg with its 1 kohm source
 DAC         i_dac = +-I_D, a linear ramp of the measured 10 to 90 % edge time,
-            starting half a ramp before the measured zero crossing
-driver      b x'' + a x' + x = G_d (i_in + i_dac), c v_d' + v_d = x, each output
-            held to the output stage's measured slew; a common-mode kick on each
-            DAC edge, either direction, decaying with its measured time
+            centred on the measured zero crossing, averaged over each step
+driver      b x'' + a x' + x = G_d (i_in + i_dac), c v_d' + v_d = x, poles fitted
+            to the DAC step, each output held to the fitted slew where it binds;
+            a common-mode kick on each DAC edge, decaying with its measured time
 resonator   Lm i_m' = v_dp - (Rm + R_s) i_m - v_Cm, Cm v_Cm' = i_m, with R_s the
             sense input's series resistance
 bridge      i_sp - i_sn = i_m + dC (v_dp - v_dn)'/2 + dC_cm ((v_dp + v_dn)/2)',
-            dC the residual at the trim code, dC_cm the common-mode imbalance
+            dC the residual at the trim code, dC_cm the common-mode imbalance,
+            which moves with dC by the slope fitted over the codes
 sense       b x'' + a x' + x = G_s (i_sp - i_sn)/2, c v_s' + v_s = x, clipped at
             the output swing; the test-mode set of G_s, a, b, c when test_en is
             high
 comparator  decision on v_s + v_kick against the offset plus the auxiliary
             pair's gain times the DC loop's output, sampled a measured delay
-            after clk; the regeneration kick on the sense outputs
-DC loop     tau v_aux' = +-V_dcl - v_aux, shorted in test mode
+            after clk; a regeneration kick of each sign on the sense outputs
+DC loop     v_aux(n+1) = v_aux(n) -+ dV each clock against the bit, within the
+            measured range, held in test mode, mid-range on reset
 retime      bit = the previous clock's decision; the DAC follows bit in normal
             mode and the falling-edge PRBS flip-flop in test mode
 ==========  =====================================================================
@@ -209,28 +216,53 @@ Deck              Parameters
 bridge.sp         dC and dC_cm at every code, AC at 2.5 MHz, motional arm open;
                   the trim code is the one with the smallest dC
 frontend.sp       R_leg, I_D, the driver's and the sense stage's transimpedance
-                  at 10 kHz and a three-pole fit at 4, 8 and 16 MHz (both modes
-                  of the sense stage), R_s, the sense clip level, the driver's
-                  slew and common-mode kick from a DAC step
+                  at 10 kHz, their poles fitted to a DAC step and a current
+                  step in the time domain (both modes of the sense stage), R_s,
+                  the sense clip level, the driver's slew and common-mode kick
 decision.sp       comparator polarity, offset and auxiliary gain by bisection
                   over clocked decisions, decision and sample delays, retime
                   polarity and DAC edge time in both modes
-kick.sp           the comparator's kick on the sense outputs, its time and decay
-dc_loop.sp        the DC loop's level and time constant
+kick.sp           the comparator's kick of each sign on the sense outputs, its
+                  time and decay
+step.sp           the DAC step through the retime block at the driver and sense
+                  outputs, for the timing check
+dc_loop.sp        the DC loop's step a clock, range and start
 ================  ===============================================================
 
 Python (scripts/model.py) reads the bitstream. The SQNR is read with the
 tone on the FFT bin nearest fc + 10 kHz, 65536 clocks after 4096, a Hann
 window, the tone's bin and one each side as signal and every other bin of
-fc +- 31.25 kHz as noise. A run is stable when its sense output stays within
-0.6 V differential (read every nanosecond, a stricter test than at the
-samples) and its SQNR is within 10 dB of the SQNR with Cc exactly at C0 at
--6 dBFS; the stable range is the largest level from 0 dBFS down to -12 dBFS
-in 0.5 dB steps at which a run of 16384 clocks after 4096 is stable. The
-same is read with Cc set 6% above and 6% below C0, and the worse is printed.
-The RV4 case runs the model from rest at -40 dBFS at fc + 31.25 kHz with
-6 mV (three times the 2 mV offset budget) of either sign at the comparator
-and reads the tone in the bitstream.
+fc +- 31.25 kHz as noise. It is read with no quantizer offset and with
+plus and minus three sigma (6 mV, three times the offset_sigma row's bound),
+and the worst is the row's figure. Beside it the bench prints, gating
+nothing, the SQNR with the DAC edge 1 ns earlier and later, over five tones
+from fc + 5 to fc + 25 kHz, the cost of the third harmonic that the row's
+tone folds to fc - 30 kHz, and the scatter of eight 2048-clock windows.
+
+A run is stable when its sense output stays within 0.6 V differential (read
+every nanosecond) and its in-band noise, the tone's bins left out, is within
+10 dB of the noise at -6 dBFS with Cc exactly at C0. The test does not
+depend on the input level. The stable range is found by runs of 4096 clocks
+after 4096 at every level from -12 dBFS up in 0.5 dB steps; a level whose
+short run fails is run again for 16384 clocks, and the figure is the highest
+level below which every level is stable, confirmed by a 16384-clock run.
+The same is read with Cc set 6% above and 6% below C0, and the worse is the
+figure. The rows' own levels (-3 dBFS, and -6 dBFS with Cc 6% off) are run
+again at plus and minus three sigma of offset, and a failure there sets the
+figure half a step below the row's level. The model_level bench repeats
+those runs on its own (row stable_named_levels), reads the bitstream's mean
+at -6 dBFS under the same offsets (row offset_mean), and runs the RV4 case:
+the model from rest at -40 dBFS at fc + 31.25 kHz with 6 mV of either sign,
+reading the tone in the bitstream (row model_offset_start).
+
+The model_timing bench holds the model to the block runs. A DAC step is
+made on transistors through the retime block with the motional arm open
+(benches/model/step.sp) and in the model, and the timing of the driver
+output's zero crossing and of the sense output's step, and the rms residual
+of each step, are compared (rows model_timing_ns, model_fit_driver,
+model_fit_sense). The sense step is taken with C0 10% above the bridge and
+the pads 0.2 pF smaller, because at the trim code the few mV left are shaped
+by common-mode paths that the model does not follow.
 
 The agreement bench runs the make typ modulator on transistors at tt, then
 the model with the same tone, trim code (7) and window. Its peak sense output
@@ -268,7 +300,7 @@ takes it at the next rising edge. test_en multiplies Rf by four, so the step
 survives the 62.5 ns to the sample. The correlator captures comp on the
 falling edge, half a clock after the decision, and pairs it with the direction
 of the DAC edge launched a clock earlier. After eight edges (36 clocks from
-the seed 0x73) done is asserted. The DC loop is shorted while test_en is
+the seed 0x73) done is asserted. The DC loop is held while test_en is
 high.
 
 The sum is positive when the sense step follows the DAC edge, which happens
@@ -423,28 +455,29 @@ The pictures below are made from the GDS by scripts/layout_png.py
 ------------------------
 
 - The model does not meet the 45 dB SQNR row at any corner; the loop reads
-  41.4 to 44.4 dB at -6 dBFS and fc + 10 kHz, 65536 clocks (results table),
-  and 43.9 to 45.2 dB averaged over tones from fc + 4 to fc + 25 kHz. The
-  third harmonic of the row's tone folds back into the channel at
-  fc - 30 kHz, where the loop gain is lowest, and the DC loop's ripple costs
-  about 2 dB at tt and ff_hot. Neither three sense-stage attempts nor three
-  changes of the DC loop held 45 dB at every corner (design notes,
-  section 5). The 49 dB stretch row needs the fourth-order loop.
-- With Cc 6% off C0 the stable range reaches -2 dBFS at ff_hot. The
-  reading moves by several dB with small changes of the loop's parameters,
-  so the trim should be kept within a few percent of C0.
+  43.0 to 43.9 dB at -6 dBFS and fc + 10 kHz, 65536 clocks, the worst of no
+  offset and three sigma of either sign, and 44.5 to 45.6 dB averaged over
+  five tones from fc + 5 to fc + 25 kHz. The third harmonic of the row's
+  tone folds back into the channel at fc - 30 kHz, and that loss stays with
+  every modelled nonlinearity removed, so it belongs to the single-bit
+  loop. Three attempts on the repaired model and three on the earlier one
+  did not hold 45 dB at every corner (design notes, sections 5 and 6). The
+  49 dB stretch row needs the fourth-order loop.
+- With Cc 6% above C0 the model loses about 17 dB of SQNR at ff_hot, so
+  stable_cc6 is missed there, and the trim should be kept within a few
+  percent of C0.
 - From rest under a 6 mV quantizer offset the band-edge tone at -40 dBFS is
-  found at every corner in the model, with 0.2 dB to spare at ff_hot
-  (-45.8 against -46 dBFS). A weak band-edge tone does not always break the
-  loop's limit cycles, and under an offset a short bit pattern whose mean
-  balances the offset can hold without the tone (design notes, note 49). A
-  pseudo-random dither through the DC loop removed this in the model and is
-  not built.
+  found at tt and ss_cold but not at ff_hot, where the loop holds a limit
+  cycle with nothing at the tone, with or without the DC loop. A
+  pseudo-random dither is the way out and is not built.
 - The corner spread of the MIM plates uses most of the trim span, so little
   range is left for the part's own C0 tolerance at the cap corners
   (section 9).
-- The sense residue one clock after a DAC swap is over its 5% project row
-  at ss_cold and ff_hot (signoff/pending).
+- The bridge spike left one clock after a DAC swap is over its 5% project
+  row at every corner on the drawn layout, mostly from the unequal ground
+  loads of sp and sn (signoff/pending).
+- The model's sense path is 1.2 ns off the transistors' at ss_cold, and its
+  step fit misses its 2% bound at ss_cold and ff_hot.
 - The comparator, DAC, bias, DC loop and retime blocks are schematics; only
   the driver, the sense amplifier and the Cc array are drawn.
 - Noise is an estimate from .noise on the open loop (section 10), not a

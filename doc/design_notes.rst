@@ -676,7 +676,7 @@ The residue row of the sense stage (residue_pct) is read with the resonator
 connected. At tt the resonator's own current leaves 9 to 11 mV at the sample
 against a bridge spike of about 100 mV, and in the present design the
 spike's slow tail cancels most of it (at ss_cold, the old comparator's own
-disturbance did; section 6). Attempts 1 and 2 settled the spike
+disturbance did; section 7). Attempts 1 and 2 settled the spike
 itself faster (spike_residue_pct 3.1% at tt against 6.9%), which uncovered
 the resonator's part and raised residue_pct. At ss_cold the spike alone
 settles to 0.5% of its peak (spike_residue_pct, clean-clone run of commit
@@ -713,27 +713,289 @@ extracted, and the attempt 13.1%, so the figure swings by several percent
 with the layout's parasitics alone. The attempt was not kept. The row stays
 on the pending list with these three attempts and the analysis above.
 
-6. Open items
+6. Model timing, integrating DC loop and measurements
+-----------------------------------------------------
+
+The model was held to the block runs' timing, the DC loop was made
+integrating, and the stable-range, wrong-decision, agreement and residue
+measurements were rebuilt. The failures met on the way are listed below.
+
+50. **One step of delay a block.** Each block of the model updated its
+    output once a nanosecond with a nonblocking assignment, and the next
+    block read the previous step's value, so the chain DAC, summing node,
+    driver, resonator, bridge and sense stage lagged by a step a block. The
+    chain is now evaluated in signal order inside one always block, the DAC
+    gives its mean current over each step from the exact time of its edge,
+    and the driver and sense stage use a mid-point update. A copy of the
+    model with the old one-step pipeline reads +1.0 ns at the driver output
+    and +3.0 ns at the sense output in the timing check
+    (tests/test_model_timing.py), which fails it.
+
+51. **Comparator sampled a step late.** The model's comparator read the
+    sense output of the last whole step, up to 0.54 ns early. It now carries
+    the value on from the last two steps to its sampling instant.
+
+52. **Driver fitted too fast from AC points.** The three-pole fit at 4, 8 and
+    16 MHz put the driver's step zero crossing about 1 ns early at tt
+    (14.19 ns against 15.1 to 15.2 ns), and the model's own linear step then
+    hit the slew limit on every edge. The poles are now fitted to the DAC
+    step in the time domain, and the slew is kept only where it binds by
+    10%: the transistors do slew, at 30.5 V/us a side against a 37.8 V/us
+    linear peak at tt. The driver's timing error is now under 0.25 ns and
+    its residual under 0.9% at every corner.
+
+53. **Brute-force sub-steps too slow for the logic bench.** Four sub-steps a
+    nanosecond cut the explicit update's lead to 0.04 ns but made the
+    Icarus correlator bench 4.7 times slower. A mid-point update with one
+    sub-step leads by 0.08 ns and costs 1.8 times.
+
+54. **Sense output at the trim code not carried.** At the nearest code the
+    bridge leaves a few mV at the sense output, shaped by common-mode paths
+    that the model's instant common-mode kick does not follow (the
+    transistors' common mode peaks +25 mV about 15 ns into one edge and goes
+    +9 then -18 mV on the other). The sense timing check therefore raises C0
+    by 10% and lowers both pads by 0.2 pF, so the driver and the pins see
+    their usual loads and the differential step dominates.
+
+55. **Sense path fit missed at ss_cold and ff_hot.** With that step the
+    transistors' sense response is 11% smaller and has a slower tail than
+    the model's at ss_cold, at 5% and at 10% of C0 alike, so it is linear
+    and not slewing. The sense stage's own step fit is within 0.65%
+    (ss_cold) and 0.95% (ff_hot), a current into sp alone gives the same
+    response as a differential one within 0.7%, and the bridge admittance's
+    real part is small. The cause is open (model_timing_ns and
+    model_fit_sense on the pending list).
+
+56. **A counter DC loop too slow to simulate.** An 8-bit up-down counter
+    with R-2R ladders, the first integrating loop, took about 570
+    transistors and 67 s of CPU for 40 clocks, 26 times the charge pump's
+    rate, and its 720-clock bench timed out. It was replaced by a charge
+    pump of 49 devices.
+
+57. **Held threshold drifted in test mode.** With only the pump's series
+    switches off and the steering following d, the threshold drifted 162 uV
+    over 76 clocks at ff_hot. The steering gates are now off too, and the
+    series switches are 0.5 um long: under 1 uV at ff_hot and at most
+    3.5 uV at any corner.
+
+58. **Pump current and common mode.** Mirroring the bias block's vbp gave
+    steps of 63 / 102 / 148 uV (ss_cold / tt / ff_hot), the common mode sat
+    37 mV under mid-rail, and the first steps after a reset were 30% larger.
+    The pump now takes its currents from its own common-mode feedback pair,
+    whose tail is 19 um long: 79 / 103 / 140 uV.
+
+59. **Start offset in reset.** With the pump running in reset the start
+    sat at -0.7 mV (tt) and -1.3 mV (ss_cold), the pump current times the
+    reset switches' resistance. The pump now stops in reset.
+
+60. **Wrong-decision gain by bisection too slow.** A bisection of the
+    comparator's threshold in the modulator deck needs a reset, and so an
+    operating point of the whole modulator, at each step (about 20 s at tt).
+    Two copies of the comparator alone, at plus and minus 0.1 V on their
+    offset-loop pairs, now decide on a slow ramp during the modulator run,
+    and the gain comes from their two thresholds. They turned over three
+    times within 0.33 mV of threshold, so the threshold is the middle of
+    that span, and a span over 1 mV is an error.
+
+61. **Residue bench read one side of the bridge.** The first spike_residue
+    bench set the residual on sp alone and read peaks of 71.6 and 18.2 mV
+    for plus and minus 1.25% at tt, from the unequal sn arms of the drawn
+    array. The residual is now set on sp less sn, which is what the trim
+    minimises, and the bench then picks the modulator's code.
+
+62. **Residue comparator followed the swap at ss_cold.** Deciding on a
+    settled sense output near zero, the slow ss_cold comparator was decided
+    by the swap that came during its regeneration, so its kick followed the
+    swap. The comparator's threshold is now held 9 mV off (0.1 V on its
+    offset-loop pair), and a run in which any decision changes fails.
+
+63. **Kit flip-flop at ff_hot.** sky130_fd_sc_hd__dfxtp_1 alone kept a one
+    after D fell, at ff_hot with a 0.5 ns step limit; it took the zero at
+    0.2 ns. The residue bench runs at 0.2 ns.
+
+64. **Operating points by the transient fallback.** Three causes were found
+    by comparing each failed operating point with one solved with a 1e12 ohm
+    shunt on every node. The balance plates of closed trim bits sat on off
+    clamps alone; each now has a minimum nfet to sp that closes with its
+    bit (cells/khalba_cc_array.spice and its layout). The benches opened the
+    motional arm with a 5e12 ohm Rm, which left its two inner nodes with no
+    DC path; they now scale Cm instead. The StrongARM's tail in the reset
+    phase was held only by leakage; a 0.42/8 diode-connected nfet now holds
+    it near 0.5 V (6 nA at tt, 51 nA at ff_hot). The comparator's SR latch,
+    which holds through the reset phase with two stable states, is given its
+    state by a node set in the benches, and the block runs of the model no
+    longer need a shunt, so their check now fails any fallback. Some
+    mismatch samples of the trim and sense_offset benches at ff_hot still
+    fall back. In one trim sample a solve with the shunt fell back in the
+    same analysis and reached the same point within 12 uV, so no further
+    node without a DC path was found behind it.
+
+65. **Sense residue on the drawn stage.** The new row spike_residue reads
+    7.69 / 7.04 / 10.81% at tt / ss_cold / ff_hot on the extracted layout
+    (5.24 / 2.26 / 5.50% on the schematic) against 5%. Three attempts were
+    made and none was kept; the files are as they were before them.
+
+    .. list-table::
+       :header-rows: 1
+
+       * - Attempt
+         - spike_residue tt / ss_cold / ff_hot (%)
+         - Run
+       * - 1: Miller capacitors 75 fF (6 um plates), zero resistors 16 um,
+           series resistors 5.67 um (about 1.7 kohm), slow CMFB pair 16/1
+         - 2.06 / 1.51 / 2.55 on the schematic; sense_pm 95.1 / 106.6 /
+           80.5 deg, sense_cm_pm 67.0 / 74.2 / 66.1 deg
+         - ``signoff sim --schematic`` on scratch copies
+       * - 2: the same change in the drawn stage, DRC and LVS clean
+         - 3.22 / 10.26 / 5.68 extracted; sense_pm 84.7 deg, sense_cm_pm
+           59.5 deg and residue_pct 14.6% at tt
+         - ``signoff sim signoff/khalba.toml spike_residue``, one corner
+           a run
+       * - 3: attempt 2 with the input tracks mirrored (inp and inn 68.3
+           and 65.0 fF, 5.24 and 5.45 fF to the first-stage outputs)
+         - 3.13 / 10.26 / not run
+         - the same bench at tt and ss_cold
+
+    Split into a part that follows the residual's sign and one that does
+    not, the late value is 0.63 and 1.70 mV at tt, 1.47 and -0.49 mV at
+    ss_cold, and 0.09 and 2.82 mV at ff_hot. The faster stage moves the
+    sign-following part by about -1.3 mV at every corner, which at ss_cold,
+    where it was already negative, makes it larger. The other part, 1.3 mV
+    at ss_cold (about 5% of the peak alone), comes from the sense inputs'
+    common mode: after each swap it moves by about 3 mV and is still
+    settling four clocks later, and the unequal ground loads of sp (with
+    its 1 pF pad) and sn turn it into a differential step. With 1 pF added
+    on sn it turned over to -1.69 mV, so about 0.4 pF would null it at
+    ss_cold. Mirroring the inputs (attempt 3) left it unchanged. Balancing
+    the ground loads of sp and sn, or the common-mode charge the bridge puts
+    on them, is the next step and comes with the Cc array's repair (RV27).
+
+The SQNR row was judged again on the repaired model (notes 50 to 55, the
+integrating DC loop, and the SQNR read at no offset and at plus and minus
+three sigma, the worst taken). Each state below was run with ``signoff sim
+signoff/khalba.toml model model_level --corner tt,ss_cold,ff_hot`` on a
+scratch copy of the working tree with that one change, drawn blocks
+extracted. The attempts of section 5 were made on the earlier model and
+stay recorded there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - sqnr tt / ss_cold / ff_hot (dB)
+     - no offset (dB)
+     - third-harmonic cost (dB)
+     - stable_cc6 (dBFS)
+     - Kept
+   * - Before the attempts: sense stage as drawn, integrating DC loop
+     - 43.9 / 43.0 / 43.4
+     - 44.2 / 43.2 / 43.8
+     - 2.1 / 2.8 / 0.9
+     - -2 / -1.5 / -12.5
+     - the starting point
+   * - Attempt 1: the sense stage of the residue attempts (Miller
+       capacitors 75 fF, zero resistors 16 um, Rs 1.7 kohm, slow CMFB pair
+       16/1)
+     - 43.3 / 41.1 / 44.2
+     - 43.4 / 41.4 / 44.8
+     - 2.8 / 4.8 / 1.2
+     - -2 / -1.5 / -2.5
+     - no: ss_cold falls to 41.1 dB, and the residue attempts that it comes
+       from read 10.3% at ss_cold (note 65); it is the one state that meets
+       stable_cc6 at ff_hot
+   * - Attempt 2: DC-loop pump current halved (the pump's CMFB tail as two
+       19 um devices in series), aimed at the ripple
+     - 45.2 / 44.1 / 44.1
+     - 45.6 / 44.6 / 44.1
+     - 0.9 / 1.8 / 0.8
+     - -3 / -1.5 / -12.5
+     - no: the step falls to about 40 uV at ss_cold, under the 50 uV that
+       offset_start needs, the bitstream mean reads 0.027 to 0.041 at
+       ss_cold against the 0.01 row, and stable_cc6 is missed at ff_hot
+   * - Attempt 3: sense feedback capacitors 30% smaller (8.33 um plates,
+       Rf Cf about 13 ns at tt), aimed at the loop's delay
+     - 45.5 / 44.3 / 41.0
+     - 46.2 / 44.3 / 41.0
+     - 0.6 / 0.5 / 2.8
+     - -12.5 / -12.5 / -12.5
+     - no: stable_cc6 is missed at every corner and ff_hot falls to 41 dB
+
+Before the attempts the model was used to find the loss, at ss_cold on the
+block parameters of attempt 1. With the driver's slew limit, the
+comparator's kick, the driver's common-mode kick, the bridge residual and
+its common-mode term and the DC loop's step all set to zero, the row's tone
+still read 44.05 dB, with 5.0 dB of it lost to the third harmonic, which the
+row's tone at fc + 10 kHz folds to fc - 30 kHz inside the channel. The
+DC loop's step alone, from zero to the drawn one, moved the tone by 0.8 dB
+at most (tt). Poles of the sense stage 30% faster or slower moved
+ss_cold from 41.4 to 44.1 and 43.7 dB and tt from 44.2 to 44.8 and 37.5 dB,
+and the third-harmonic cost with them from 0.9 to 10.6 dB. The loss is
+therefore the single-bit loop's own pattern at this tone, which any loop
+parameter moves by several dB in either direction; averaged over five tones
+from fc + 5 to fc + 25 kHz the loop reads 45.4 to 46.2 dB (figure
+sqnr_tones_mean_db). None of the three attempts holds 45 dB at every corner,
+so the row stays on the pending list with its best figure and this
+analysis. The fourth-order mode is the way to margin.
+
+On the repaired model stable_cc6 is missed at ff_hot (-12.5 dBFS: no level
+from -12 dBFS up is stable with Cc 6% above C0). There the in-band noise
+stays 16 to 17 dB above the exact-Cc run's at every level, with the sense
+swing flat at 0.16 V, so the loop is not running away but loses about
+17 dB of SQNR, where the 10 dB test (architecture section 7) calls it
+unstable. Before the repair the row read -2 dBFS at ff_hot; the repaired
+model's Cc-off runs move the bridge's common-mode term with the
+differential one (RV17), which the earlier model did not. The same runs at
+-6 dBFS under three sigma of offset make stable_named_levels miss at ff_hot
+(three runs of six). Of the states in the table above only attempt 1 meets
+stable_cc6 at ff_hot (-2.5 dBFS), and it was not kept for the reasons given
+there; attempts 2 and 3 read -12.5 dBFS there too. The row stays on the
+pending list with these three states.
+
+The band-edge tone from rest (model_offset_start) is lost at ff_hot on the
+repaired model (-246 dBFS, a bit pattern with nothing at the tone), with no
+offset as well as with 6 mV of either sign, and with no DC loop at all
+(model runs on the ff_hot block parameters with the DC loop's step set to
+zero and to 0.5 to 4 times its value, and with the proportional loop's
+parameters, which read -148.7 dBFS at +6 mV). At -40 dBFS the input is too
+weak to break the second-order loop's limit cycle at this corner, whatever
+the DC loop does. The row stays on the pending list; a dither, or the
+fourth-order loop, is the way out.
+
+The timing check misses at ss_cold (1.17 ns against 1 ns) and the sense
+step's fit at ss_cold and ff_hot (8.6% and 6.4% against 2%), from the sense
+path's response with C0 raised, which is 11% smaller and has a slower tail
+on transistors than in the model at ss_cold (note 55). The driver's timing
+and fit hold at every corner. Three forms of the sense check were tried
+(note 54): the far end of the trim range, C0 raised by 5% and by 10%, the
+last with the pads lowered; none holds at ss_cold.
+
+7. Open items
 -------------
 
 The items below are known and stay open. Each one that affects a row is also
 on the pending list, with its figure.
 
-- The 45 dB SQNR row is missed by the model at every corner (section 5).
-  The row's tone folds its third harmonic into the channel, and the DC
-  loop's ripple at fc costs about 2 dB at tt and ff_hot. A second pole in
-  the DC loop is the next circuit step; the fourth-order loop that the
-  specification names for later is the step after it.
-- The offset case (model_offset_start) is met with 0.2 dB at ff_hot, and
-  stable_cc6 with about 4 dB. Both readings are set by the loop's limit
-  cycles and move by several dB with small parameter changes (note 49). A
-  pseudo-random dither through the DC loop made the offset case robust in
-  the model; it needs the test-mode LFSR running in normal mode.
-- The sense residue row reads the sense output with the resonator connected
-  and so mixes the bridge spike's tail with the resonator's own current. It
-  should read the spike alone (spike_residue_pct), which the faster sense
-  stages of section 5 bring to 3 to 4%; that change of figure, and those
-  sense stages, are not made here.
+- The 45 dB SQNR row is missed by the model at every corner (sections 5
+  and 6). The loss is the single-bit loop's own pattern at the row's tone,
+  whose third harmonic folds into the channel; the fourth-order loop is the
+  way to margin.
+- stable_cc6, stable_named_levels and model_offset_start are missed at
+  ff_hot on the repaired model (section 6). The Cc-off case loses about
+  17 dB of SQNR there, and the band-edge tone from rest does not break the
+  loop's limit cycle. A dither through the DC loop is the next step for the
+  second.
+- spike_residue is missed at every corner on the drawn layout (note 65);
+  its sign-free part comes from the unequal ground loads of sp and sn. The
+  old residue row (residue_pct) stays, read with the resonator connected.
+- The model's sense path misses its timing and fit checks at ss_cold and
+  ff_hot (note 55).
+- A few mismatch samples of the trim and sense_offset benches at ff_hot
+  still reach their operating point by ngspice's transient fallback. In one
+  trim sample a solve with a 1e12 ohm shunt on every node fell back as well
+  and reached the same point within 12 uV (note 64).
+- The drawn core's repairs (RV24 to RV30), the nets between blocks (RV22),
+  the trim procedure's rejection rules (RV21) and the fourth-order mode
+  (DR13 to DR15) are open (design review, sections 4 and 5).
 - The driver's DC loop gain is still 27 to 32 dB, and its input pair is more
   than 90% steered for about 9.5 ns after each DAC edge (driver_loop, tt).
   The output stage now supplies the edge current and the settling meets its

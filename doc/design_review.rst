@@ -12,7 +12,9 @@ loop model, and the test or run that covers it. No limit was eased.
 
 The first cut on transistors was then reviewed in the same way, from its
 netlists, benches and sign-off logs and from runs made for the review. Its
-findings RV1 to RV9 are in section 3.
+findings RV1 to RV9 are in section 3. The finished second-order design, its
+model and its drawn core were reviewed once more (RV10 to RV30, section 4),
+and so was the revision of the plan that followed (DR13 to DR17, section 5).
 
 2. Findings
 -----------
@@ -265,3 +267,220 @@ following table. Figures of the fixes are in the design notes, section 3.
      - Those benches have rows, and sense_loop has a clocked comparator.
      - the rows of RV5 and RV8, and aux_gain
 
+4. Review of the model and the drawn core
+-----------------------------------------
+
+The findings on the model, its measurements and the drawn core are listed
+in the following table. RV21, RV22 and RV24 to RV30 concern the drawn core
+and the trim procedure and are open; their repairs come with the drawing of
+the remaining blocks. Figures of the fixes are in the design notes,
+section 6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - RV10
+     - Every model block updated once a nanosecond from the previous step's
+       value, so the chain added 3 to 5 ns of loop delay: clock to driver
+       output read 13.6 ns against 12.7 ns on transistors. Moving the DAC
+       edge 1 to 4 ns moved the tt SQNR from 43.6 to 45.4 dB.
+     - blocks sqnr judgement
+     - The chain is evaluated in signal order within each step, the DAC
+       edge is placed at its measured time, and the comparator samples
+       between grid points.
+     - model_timing bench at every corner (row model_timing_ns, 1 ns); a
+       copy with a one-step pipeline fails it (tests/test_model_timing.py)
+   * - RV11
+     - The stable range was read from 0 dBFS down with an SQNR test, so a
+       quiet level failed for its small signal alone.
+     - blocks stable_input, stable_cc6
+     - The sweep runs up from -12 dBFS, judges in-band noise (tone bins left
+       out) against the -6 dBFS exact-Cc run's and the sense swing, and
+       reports the highest level below which every level is stable; a long
+       run confirms the level and any short run that fails.
+     - model bench (rows stable_input, stable_cc6); tests of a quiet stable
+       level and of a short run taken back (tests/test_model.py)
+   * - RV12
+     - The agreement row on the peak sense output was dominated by the
+       comparator's kick, so a 30% loop-gain error passed it.
+     - weak check
+     - A project row on the rms of the sampled sense voltage before the
+       kick, with the ones share of both printed; make long runs three
+       tones and the model reads the same windows.
+     - agreement bench (rows agreement, agreement_sampled); make long
+   * - RV13
+     - The driver's fitted step was faster than the transistors', so the
+       model's own step hit the slew limit on every edge.
+     - model error
+     - Driver and sense poles are fitted to their steps in the time domain,
+       and the slew is kept only where it binds by 10%.
+     - model_timing bench (rows model_fit_driver, model_fit_sense)
+   * - RV14
+     - No test held the model's resonance, Q, bridge current, one-half
+       factors or the kick of each sign.
+     - coverage
+     - Known-answer tests of the SystemVerilog model and of model_params.
+     - tests/test_model_sv.py, tests/test_model_params.py
+   * - RV15
+     - Figures quoted in the documents (eight-tone average, harmonic cost,
+       window scatter) came from no target.
+     - traceability
+     - The model bench prints them, and make model writes them with the
+       commit into build/model/figures.csv; make long writes build/long.txt.
+     - make model, make long
+   * - RV16
+     - offset_sigma ran at tt only, and the SQNR and stable rows at the
+       model's nominal offset.
+     - coverage
+     - offset_sigma runs 20 samples at every corner. The SQNR run, -3 dBFS
+       and -6 dBFS with Cc 6% off are also run at plus and minus three
+       sigma, taken at the offset_sigma row's bound of 2 mV, the worst
+       taken.
+     - rows offset_sigma, sqnr, stable_input, stable_cc6 and
+       stable_named_levels
+   * - RV17
+     - The Cc-off runs moved the differential bridge term only.
+     - model error
+     - The common-mode term moves with it, by the slope fitted over the
+       sixteen codes.
+     - tests/test_model_sv.py; row stable_cc6
+   * - RV18
+     - wrong_decisions skipped every decision under 5 mV plus 0.12 |aux| and
+       judged 52 of 199 at tt.
+     - weak check
+     - Each decision is judged against sense plus the offset-loop pair's
+       gain, measured in the same run, times aux, with a 2 mV margin; the
+       count judged is printed, and fewer than half is an error.
+     - modulator bench (row wrong_decisions); tests/test_measure.py
+   * - RV19
+     - The proportional DC loop left the offset as a mean in the bitstream
+       (0.27 for 6 mV) and its ripple cost about 2 dB.
+     - costs SQNR
+     - A charge-pump DC loop that integrates the DAC drive, held in test
+       mode and started from mid-range on reset, with its own transistor
+       bench.
+     - dc_loop bench (rows dc_loop_reach, dc_loop_step_min,
+       dc_loop_step_max, dc_loop_settle, dc_loop_hold, dc_loop_start);
+       offset_start; model rows offset_mean and model_offset_start; fault
+       dc_loop_sign_turned
+   * - RV20
+     - The residue row read the resonator's current with the bridge spike,
+       at a residual that differed by corner, with one edge.
+     - wrong figure
+     - A spike_residue row with the arm open, at 1.25% of C0 of either
+       sign, the DAC driven through the retime block, both edges.
+     - spike_residue bench (row spike_residue); residue_pct listed
+   * - RV21
+     - The trim procedure keeps a part whose correlator never gives a sign
+       and has no rule at the code's ends.
+     - production escape
+     - Open: rejection rules and a model bench over parts.
+     - open (pending list)
+   * - RV22
+     - dp, dn, sp and sn carry no wire load between the drawn blocks.
+     - unverified margin
+     - Open: loads from a floorplan.
+     - open (pending list)
+   * - RV23
+     - Five benches reached their operating point only by ngspice's
+       transient fallback.
+     - floating nodes
+     - The balance plates of closed trim bits get a switch to sp, the
+       benches open the motional arm at Cm, the comparator's tail gets a
+       small diode, and its latch state is given by a node set.
+     - every bench's log (design notes, note 64); the remaining cases are
+       on the pending list
+   * - RV24
+     - The sense stage's inp and inn wiring is not mirrored.
+     - offset, CM to differential
+     - Open.
+     - open (pending list)
+   * - RV25
+     - The driver's summing nodes and feedback capacitors are wired
+       asymmetrically.
+     - 6% Cfb mismatch
+     - Open.
+     - open (pending list)
+   * - RV26
+     - The sense stage is one 659 um row on 0.5 um rails.
+     - IR drop unseen
+     - Open.
+     - open (pending list)
+   * - RV27
+     - The Cc array's wiring and plate positions are unbalanced.
+     - residual, sn arms unequal
+     - Open.
+     - open (pending list)
+   * - RV28
+     - Dummies sit in rings of their own, and loads are not interleaved.
+     - matching
+     - Open.
+     - open (pending list)
+   * - RV29
+     - Nothing checks the common-centroid pattern.
+     - coverage
+     - Open.
+     - open (pending list)
+   * - RV30
+     - One 1198-line layout script with three routers of its own.
+     - maintainability
+     - Open.
+     - open (pending list)
+
+5. Review of the plan revision
+------------------------------
+
+The revised plan (the integrating DC loop, the model's timing and checks,
+and the fourth-order mode) was reviewed once more. DR13 to DR15 concern the
+fourth-order mode, which is not built yet, and are open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR13
+     - An overload detector on runs of equal bits never fires, since an
+       overloaded fourth-order loop oscillates at fc with runs of 2 to 3.
+     - blocks fourth-order recovery
+     - Open: a detector on bit[n] = not bit[n-2], with recovery rows at +3
+       and +6 dBFS.
+     - open (pending list)
+   * - DR14
+     - Resonator 1's ringing swamps the bridge-2 test through driver 2.
+     - blocks bridge-2 trim
+     - Open: driver 2's inputs to vcm during that test.
+     - open (pending list)
+   * - DR15
+     - Stage 2's gain is half the first estimate, and a large feedforward
+       weight multiplies sense 2's offset.
+     - costs 3 to 20 dB
+     - Open: the gain in driver 2, the weight at 1 or below.
+     - open (pending list)
+   * - DR16
+     - The single-tone SQNR moves by up to 2 dB for 1 ns of loop delay, so
+       a model held to 1 ns can land on either side of 45 dB.
+     - weak judgement
+     - The DAC edge is placed at its measured time; sqnr stays the make typ
+       tone's reading, and the bench prints its spread over plus and minus
+       1 ns of DAC delay and over five tones without gating.
+     - model bench (figures sqnr_dac_early_1ns_db, sqnr_dac_late_1ns_db,
+       sqnr_tones_min_db, sqnr_tones_mean_db, sqnr_tones_max_db)
+   * - DR17
+     - Offsets at every sweep level would overrun CI's time.
+     - CI time
+     - Stability from short runs confirmed by long ones, offsets only in the
+       SQNR run and at the rows' levels, the runs of a bench side by side,
+       and the planted model faults aimed at the short model_level bench.
+     - CI's run time (README); faults comparator_pair_swapped and
+       dc_loop_sign_turned on rows stable_named_levels and offset_mean

@@ -1133,6 +1133,26 @@ proc draw_khalba_cc_array {} {
         cc_finger $x_d $y_via
         cc_rect metal2 [expr {$x_d - 0.2}] [expr {$y_clamp + 0.1}] [expr {$x_d + 0.2}] [expr {$y_via + 0.2}]
         cc_stripe $x_d [expr {$y_clamp + 0.0}] [expr {$y_clamp + 0.3}]
+
+        # plate short to sp while the bit is closed, left of the clamp; its
+        # vias to sp sit below the plates, clear of their bottom metal, and
+        # a met5 spur joins the sp line
+        set x_s [expr {$xc - 2.82}]
+        set xs [expr {$x_s + 0.22}]
+        set y_s [expr {$y_clamp + 2.4}]
+        cc_fet sky130_fd_pr__nfet_01v8 sp_short$bit "w 0.42 l 0.15 nf 1 topc 0 botc 1" 1.58 1.68 $xs $y_clamp
+        cc_ring_tie vss [expr {$xs - 0.55}] [expr {$y_clamp - 0.925}]
+        cc_drop trim$bit $xs [expr {$y_clamp - 0.215}]
+        cc_stripe [expr {$xs + 0.22}] [expr {$y_clamp + 0.0}] [expr {$y_clamp + 0.3}]
+        cc_rect metal2 [expr {$xs + 0.02}] [expr {$y_clamp + 0.1}] [expr {$x_d + 0.2}] [expr {$y_clamp + 0.5}]
+        cc_stripe $x_s [expr {$y_clamp + 0.0}] [expr {$y_clamp + 1.2}]
+        cc_rect metal2 [expr {$x_s - 0.2}] [expr {$y_clamp + 1.0}] [expr {$x_s + 0.2}] [expr {$y_s + 0.2}]
+        cc_via via2 $x_s $y_s
+        cc_rect metal3 [expr {$x_s - 0.25}] [expr {$y_s - 0.25}] [expr {$x_s + 0.25}] [expr {$y_s + 0.25}]
+        cc_via via3 $x_s $y_s
+        cc_rect metal4 [expr {$x_s - 0.8}] [expr {$y_s - 0.8}] [expr {$x_s + 0.8}] [expr {$y_s + 0.8}]
+        cc_via via4 $x_s $y_s
+        cc_rect metal5 [expr {$x_s - 0.8}] [expr {$y_s - 0.8}] [expr {$x_s + 0.8}] $y_plate
     }
 
     # MIM from dn to vss, top plate up to the dn bus on met4
@@ -1155,7 +1175,7 @@ proc draw_khalba_cc_array {} {
         set end 108.5
         if {$net eq "vss"} { set end 140.5 }
         if {$net eq "sn"}  { set end 118.5 }
-        set start [expr {$net eq "vss" || [string match *_b $net] ? -50.0 : -30.0}]
+        set start [expr {$net eq "vss" || [string match trim* $net] ? -54.0 : -30.0}]
         cc_rect metal2 $start [expr {$y - 0.2}] $end [expr {$y + 0.2}]
     }
     foreach net {vss sn} x {107.0 107.8} {

@@ -6,11 +6,7 @@
 
 // Lm im' = vdp - (Rm + Rs) im - vc,  Cm vc' = im
 // The sense input's own series resistance Rs is in the arm. C0 is the bridge's.
-module khalba_mems_model (
-    input  logic tick,
-    input  real  vdp,
-    output real  im
-);
+module khalba_mems_model;
 
     import khalba_model_pkg::*;
 
@@ -35,7 +31,7 @@ module khalba_mems_model (
         r = lookup("rm_ohm") + lookup("sns_rin_ohm");
         l = lookup("lm_h");
         c = lookup("cm_f");
-        h = STEP_S;
+        h = SUBSTEP_S;
 
         a11 = -r / l;  a12 = -1.0 / l;
         a21 = 1.0 / c; a22 = 0.0;
@@ -57,10 +53,10 @@ module khalba_mems_model (
         current = 0.0;
         vc      = 0.0;
         u_last  = 0.0;
-        im      = 0.0;
     end
 
-    always @(posedge tick) begin
+    // one sub-step of the chain
+    task automatic step(input real vdp, output real im);
         real drive;
         real next_current;
 
@@ -69,7 +65,7 @@ module khalba_mems_model (
         vc           = m21 * current + m22 * vc + n2 * drive;
         current      = next_current;
         u_last       = vdp;
-        im          <= current;
-    end
+        im           = current;
+    endtask
 
 endmodule

@@ -42,21 +42,52 @@ module khalba_model (
         end
     end
 
-    initial leg = lookup("leg_ohm");
+    initial begin
+        leg       = lookup("leg_ohm");
+        i_dac     = 0.0;
+        dac_slope = 0.0;
+        i_sum     = 0.0;
+        vdp       = 0.0;
+        vdn       = 0.0;
+        im        = 0.0;
+        i_sense   = 0.0;
+        amplifier = 0.0;
+        kick      = 0.0;
+        sense     = 0.0;
+    end
 
-    // sense outputs, with the comparator's kickback on them
-    assign sense = amplifier + kick;
-
-    // summing nodes
-    always @(posedge tick) i_sum <= vin / (2.0 * leg) + i_dac;
-
-    khalba_dac_model        dac        (.tick, .d, .current(i_dac), .slope(dac_slope));
-    khalba_driver_model     driver     (.tick, .i_sum, .dac_slope, .vdp, .vdn);
-    khalba_mems_model       mems       (.tick, .vdp, .im);
-    khalba_bridge_model     bridge     (.tick, .vdp, .vdn, .im, .i_sense);
-    khalba_sense_model      sense_amp  (.tick, .test_en, .i_sense, .sense(amplifier));
-    khalba_comparator_model comparator (.tick, .clk, .sense, .aux, .comp, .kick);
-    khalba_dc_loop_model    dc_loop    (.tick, .d, .test_en, .aux);
+    khalba_dac_model        dac        (.d);
+    khalba_driver_model     driver     ();
+    khalba_mems_model       mems       ();
+    khalba_bridge_model     bridge     ();
+    khalba_sense_model      sense_amp  ();
+    khalba_comparator_model comparator (.clk, .aux, .comp);
+    khalba_dc_loop_model    dc_loop    (.clk, .rst_n, .d, .test_en, .aux);
     khalba_retime_model     retime     (.clk, .rst_n, .test_en, .comp, .prbs, .bit_out, .d);
+
+    // Analog chain in signal order, so that each block reads the value its
+    // source has just made for the same instant and the chain adds no delay
+    // of its own. Each step covers the nanosecond that ends at the tick.
+    always @(posedge tick) begin
+        real last_ns;
+        real first_ns;
+
+        last_ns = $realtime - STEP_NS;
+        for (int k = 0; k < SUBSTEPS; k++) begin
+            first_ns = last_ns;
+            last_ns  = first_ns + SUBSTEP_NS;
+            dac.step(first_ns, last_ns, i_dac, dac_slope);
+            i_sum = vin / (2.0 * leg) + i_dac;
+            driver.step(i_sum, dac_slope, vdp, vdn);
+            mems.step(vdp, im);
+            bridge.step(vdp, vdn, im, i_sense);
+            sense_amp.step(test_en, i_sense, amplifier);
+        end
+
+        // sense outputs, with the comparator's kickback on them
+        kick  = comparator.kick_at($realtime);
+        sense = amplifier + kick;
+        comparator.track($realtime, sense);
+    end
 
 endmodule

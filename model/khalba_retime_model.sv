@@ -6,7 +6,8 @@
 
 // The flip-flop takes the decision of the previous clock, because the
 // comparator's own clock lags. d starts to move half a ramp before the
-// measured zero crossing of the DAC current.
+// measured zero crossing of the DAC current. +dac_shift_ns=X moves both DAC
+// edges X ns later (earlier for X < 0).
 module khalba_retime_model (
     input  logic clk,
     input  logic rst_n,
@@ -27,14 +28,16 @@ module khalba_retime_model (
 
     initial begin
         real half_ramp;
+        real shift_ns;
 
         half_ramp       = 0.5 * lookup("rt_dac_edge_s") / 0.8;
-        normal_ns       = (lookup("rt_dac_delay_s") - half_ramp) * 1e9;
-        test_ns         = (lookup("rt_test_delay_s") - half_ramp) * 1e9;
+        shift_ns        = override("dac_shift_ns=%f", 0.0);
+        normal_ns       = (lookup("rt_dac_delay_s") - half_ramp) * 1e9 + shift_ns;
+        test_ns         = (lookup("rt_test_delay_s") - half_ramp) * 1e9 + shift_ns;
         normal_polarity = lookup("rt_polarity");
         test_polarity   = lookup("rt_test_polarity");
-        if (normal_ns < 0.0) normal_ns = 0.0;
-        if (test_ns < 0.0)   test_ns   = 0.0;
+        if (normal_ns < 0.0 || test_ns < 0.0)
+            $fatal(1, "model: DAC edge before its clock edge (%0.3f, %0.3f ns)", normal_ns, test_ns);
         bit_out  = 1'b0;
         test_bit = 1'b0;
         d        = 1'b0;

@@ -13,8 +13,9 @@ import numpy as np
 
 
 BAND_HZ        = 62.5e3
-WRONG_MARGIN_V = 5e-3
-AUX_GAIN_MAX   = 0.12
+WRONG_MARGIN_V = 2e-3
+JUDGED_MIN     = 0.5
+RAMP_CHATTER_V = 1e-3
 
 
 class MeasureError(Exception):
@@ -57,14 +58,14 @@ def read_table(path, increasing=True):
 
 
 def read_params(path, required):
-    """Read 'name value' lines that a deck echoed into a file."""
+    """Read 'name value' lines that a deck echoed into a file; '#' starts a comment line."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
     params = {}
     for number, line in enumerate(path.read_text().splitlines(), start=1):
         fields = line.split()
-        if not fields:
+        if not fields or fields[0].startswith("#"):
             continue
         if len(fields) != 2:
             raise MeasureError(f"{path}:{number}: expected 'name value'")
@@ -132,17 +133,16 @@ def tone_dbfs(bits, fin, fs):
     return 20 * math.log10(amplitude * np.sinc(fin / fs))
 
 
-def sqnr_db(bits, fin, fs, fc, half_band):
-    """In-band SQNR of a bitstream whose tone sits exactly on an FFT bin.
+def band_power(bits, fin, fs, fc, half_band):
+    """Hann-windowed power of a record whose tone sits on an FFT bin.
 
-    A Hann window puts an on-bin tone into its own bin and one bin each side,
-    so those three bins are the signal and every other bin within fc +- half
-    the band is noise.
+    Returns the power of every bin, the tone's bin, and the first and last
+    bins within fc +- half the band.
     """
     bits = np.asarray(bits, dtype=float)
     count = len(bits)
     if count < 64:
-        raise MeasureError("too few bits for an SQNR")
+        raise MeasureError("too few bits for a spectrum")
     # ngspice prints six digits, which puts an on-bin tone up to 1e-3 bins off
     tone_bin = fin * count / fs
     if abs(tone_bin - round(tone_bin)) > 1e-3:
@@ -153,7 +153,17 @@ def sqnr_db(bits, fin, fs, fc, half_band):
     if not low + 1 <= tone_bin <= high - 1:
         raise MeasureError("tone outside the band")
     window = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(count) / count)
-    power = np.abs(np.fft.fft(bits * window)) ** 2
+    return np.abs(np.fft.fft(bits * window)) ** 2, tone_bin, low, high
+
+
+def sqnr_db(bits, fin, fs, fc, half_band):
+    """In-band SQNR of a bitstream whose tone sits exactly on an FFT bin.
+
+    A Hann window puts an on-bin tone into its own bin and one bin each side,
+    so those three bins are the signal and every other bin within fc +- half
+    the band is noise.
+    """
+    power, tone_bin, low, high = band_power(bits, fin, fs, fc, half_band)
     signal = power[tone_bin - 1:tone_bin + 2].sum()
     noise = power[low:high + 1].sum() - signal
     if signal <= 0 or noise <= 0:
@@ -169,18 +179,75 @@ def rising_edges(time, wave, threshold):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def wrong_decisions(sense_at_edges, decisions, margin):
-    """Decisions against the sign of the comparator input where it exceeds margin.
+def wrong_decisions(sense_at_edges, aux_at_edges, decisions, aux_gain, margin):
+    """Wrong decisions and decisions judged, against sense + aux_gain * aux.
 
-    margin may be one value or one per decision.
+    A decision is judged where that sum is more than margin from zero. Fewer
+    than half the decisions judged is an error, so the count can't go blind.
     """
     sense_at_edges = np.asarray(sense_at_edges, dtype=float)
+    aux_at_edges = np.asarray(aux_at_edges, dtype=float)
     decisions = np.asarray(decisions, dtype=float)
-    margin = np.broadcast_to(np.asarray(margin, dtype=float), sense_at_edges.shape)
-    if sense_at_edges.shape != decisions.shape or sense_at_edges.size == 0:
-        raise MeasureError("decisions and sense samples do not pair up")
-    clear = np.abs(sense_at_edges) > margin
-    return int(np.sum(clear & (np.sign(sense_at_edges) != decisions)))
+    if (sense_at_edges.shape != decisions.shape or aux_at_edges.shape != decisions.shape
+            or decisions.size == 0):
+        raise MeasureError("decisions, sense and aux samples do not pair up")
+    if not (math.isfinite(aux_gain) and margin > 0):
+        raise MeasureError("no usable offset-loop gain or margin")
+    threshold_input = sense_at_edges + aux_gain * aux_at_edges
+    judged = np.abs(threshold_input) > margin
+    count = int(np.sum(judged))
+    if count < JUDGED_MIN * decisions.size:
+        raise MeasureError(f"only {count} of {decisions.size} decisions clear the {1e3 * margin:g} mV margin")
+    wrong = int(np.sum(judged & (np.sign(threshold_input) != decisions)))
+    return wrong, count
+
+
+def ramp_threshold(inputs, decisions, chatter=RAMP_CHATTER_V):
+    """Input at which decisions on a rising ramp turn from -1 to +1.
+
+    A comparator can turn back and forth a few times within a fraction of a
+    millivolt of its threshold, so every turn must lie within chatter of the
+    first, and the middle of that span is taken.
+    """
+    inputs = np.asarray(inputs, dtype=float)
+    decisions = np.asarray(decisions, dtype=float)
+    if inputs.size != decisions.size or inputs.size < 2:
+        raise MeasureError("ramp inputs and decisions do not pair up")
+    if np.any(np.diff(inputs) <= 0):
+        raise MeasureError("ramp input is not rising")
+    turns = np.flatnonzero(np.diff(decisions) != 0)
+    if turns.size == 0 or decisions[0] > 0 or decisions[-1] < 0:
+        raise MeasureError("ramp decisions do not turn from 0 to 1")
+    spread = inputs[turns[-1]] - inputs[turns[0]]
+    if spread > chatter:
+        raise MeasureError(f"ramp decisions turn {turns.size} times over {1e3 * spread:.2f} mV")
+    return 0.5 * (inputs[turns[0]] + inputs[turns[-1] + 1])
+
+
+def replica_aux_gain(table, params):
+    """Threshold shift per volt on the offset-loop pair, from the two replicas.
+
+    Both replicas decide on the same input ramp, one with +rep_aux on the pair
+    and one with -rep_aux, so the gain is the half-difference of their
+    thresholds over rep_aux, positive where aux acts like the main input.
+    """
+    for name in ("clkc_rep", "rep_in", "q_pos", "q_neg"):
+        if name not in table:
+            raise MeasureError(f"modulator.txt: no column {name}")
+    if not params["rep_aux"] > 0:
+        raise MeasureError("replica needs a positive rep_aux")
+    time = table["time"]
+    period = 1 / params["fs"]
+    edges = rising_edges(time, table["clkc_rep"], 0.5 * params["vdd"])
+    edges = edges[edges + period <= time[-1]]
+    if edges.size < 16:
+        raise MeasureError(f"{edges.size} replica clock edges")
+    inputs = sample(time, table["rep_in"], edges)
+    thresholds = []
+    for name in ("q_pos", "q_neg"):
+        decisions = logic_levels(sample(time, table[name], edges + period / 2), params["vdd"])
+        thresholds.append(ramp_threshold(inputs, decisions))
+    return (thresholds[1] - thresholds[0]) / (2 * params["rep_aux"])
 
 
 def peak_abs(values):
@@ -253,7 +320,8 @@ def offset_start(folder):
 
 def modulator(folder):
     """Parameters, retained bits and figures of a whole-modulator run."""
-    params = read_params(folder / "modulator.params", ["fs", "fin", "vdd", "tstart", "clocks", "delay"])
+    params = read_params(folder / "modulator.params",
+                         ["fs", "fin", "vdd", "tstart", "clocks", "delay", "rep_aux"])
     table = read_table(folder / "modulator.txt")
     for name in ("sense", "comp", "clkc", "aux"):
         if name not in table:
@@ -270,18 +338,21 @@ def modulator(folder):
     if len(edges) < clocks - 2:
         raise MeasureError(f"{len(edges)} comparator clock edges in {clocks} clocks")
     sense_at_edges = sample(time, table["sense"], edges)
+    aux_at_edges = sample(time, table["aux"], edges)
     decisions = logic_levels(sample(time, table["comp"], edges + period / 2), params["vdd"])
 
-    # The DC loop moves the threshold by its auxiliary pair's gain times aux,
-    # which the comparator row on aux_gain bounds, so a decision is wrong only
-    # past that shift as well as the margin.
-    margin = WRONG_MARGIN_V + AUX_GAIN_MAX * np.abs(sample(time, table["aux"], edges))
+    # the DC loop moves the threshold by the replica's gain times aux
+    gain = replica_aux_gain(table, params)
+    wrong, judged = wrong_decisions(sense_at_edges, aux_at_edges, decisions, gain, WRONG_MARGIN_V)
 
     figures = {
         "tone_dbfs": tone_dbfs(bits, params["fin"], params["fs"]),
         "sense_peak_v": peak_abs(table["sense"][window]),
         "ones_share": float(np.mean(bits > 0)),
-        "wrong_decisions": wrong_decisions(sense_at_edges, decisions, margin),
+        "aux_gain": gain,
+        "decisions_judged": judged,
+        "decisions": len(decisions),
+        "wrong_decisions": wrong,
     }
     return params, bits, figures
 
@@ -379,10 +450,88 @@ def testmode(folder):
     return figures
 
 
+def swap_residue(time, sense, drive, clock, vdd, period):
+    """Share of a DAC swap's sense step left at the next comparator sample.
+
+    The last rising and the last falling swap of drive are taken, each with
+    the first rising clock edge after it as its sample. Half their difference,
+    aligned on the swap, is the step; a bias that does not follow the swap's
+    direction cancels in it. Returns the share, the step's peak, its value at
+    the sample, and the direction-free change from the samples before the
+    swaps to the samples after them.
+    """
+    threshold = 0.5 * vdd
+    rising = rising_edges(time, drive, threshold)
+    falling = rising_edges(time, -drive, -threshold)
+    if rising.size == 0 or falling.size == 0:
+        raise MeasureError("no rising or no falling DAC swap")
+    swaps = (rising[-1], falling[-1])
+    samples = rising_edges(time, clock, threshold)
+    after = []
+    before = []
+    for swap in swaps:
+        index = np.searchsorted(samples, swap)
+        if index == 0 or index >= samples.size:
+            raise MeasureError("a DAC swap has no comparator sample before or after it")
+        if not 0.5 * period < samples[index] - swap < 1.5 * period:
+            raise MeasureError(f"comparator sample {1e9 * (samples[index] - swap):.1f} ns after the swap")
+        after.append(samples[index])
+        before.append(samples[index - 1])
+    span = min(after[0] - swaps[0], after[1] - swaps[1])
+    step = float(np.median(np.diff(time)))
+    offsets = np.arange(0.0, span, step)
+    half_difference = 0.5 * (sample(time, sense, swaps[0] + offsets)
+                             - sample(time, sense, swaps[1] + offsets))
+    peak = peak_abs(half_difference)
+    if peak <= 0:
+        raise MeasureError("no sense step after the DAC swaps")
+    late_values = sample(time, sense, after)
+    early_values = sample(time, sense, before)
+    late = 0.5 * (late_values[0] - late_values[1])
+    bias = 0.5 * (late_values.sum() - early_values.sum())
+    return abs(late) / peak, peak, late, bias
+
+
+def held_decisions(time, comp, clock, vdd, period):
+    """Fail unless every comparator decision in the record is the same."""
+    edges = rising_edges(time, clock, 0.5 * vdd)
+    edges = edges[edges + period <= time[-1]]
+    if edges.size == 0:
+        raise MeasureError("no comparator clock edges")
+    decisions = logic_levels(sample(time, comp, edges + period / 2), vdd)
+    if np.any(decisions != decisions[0]):
+        raise MeasureError("the comparator's decisions change, so its kicks follow the swaps")
+
+
+def spike_residue(folder):
+    """Sense residue one clock after a DAC swap, residual of either sign, worse sign."""
+    params = read_params(folder / "spike.params", ["fs", "vdd", "residual_pct"])
+    figures = {"residual_pct": params["residual_pct"]}
+    shares = []
+    biases = []
+    for sign, label in (("1", "positive"), ("-1", "negative")):
+        table = read_table(folder / f"spike_{sign}.txt")
+        for name in ("sense", "d", "clkc", "comp"):
+            if name not in table:
+                raise MeasureError(f"spike_{sign}.txt: no column {name}")
+        held_decisions(table["time"], table["comp"], table["clkc"], params["vdd"], 1 / params["fs"])
+        share, peak, late, bias = swap_residue(table["time"], table["sense"], table["d"],
+                                               table["clkc"], params["vdd"], 1 / params["fs"])
+        shares.append(100 * share)
+        biases.append(1e3 * bias)
+        figures[f"residue_{label}_pct"] = shares[-1]
+        figures[f"peak_{label}_mv"] = 1e3 * peak
+        figures[f"late_{label}_mv"] = 1e3 * late
+    figures["residue_pct"] = max(shares)
+    figures["bias_mv"] = max(biases, key=abs)
+    return figures
+
+
 BENCHES = {
     "modulator":      modulator_short,
     "modulator_long": modulator_long,
     "offset_start":   offset_start,
+    "spike_residue":  spike_residue,
     "testmode":       testmode,
 }
 

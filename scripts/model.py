@@ -5,11 +5,13 @@
 
 import argparse
 import csv
+import itertools
 import math
 import os
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -25,19 +27,45 @@ FC         = FS / 4
 HALF_BAND  = 31.25e3
 SWING_V    = 0.6
 
-# runs
+# record lengths, clocks after the skipped start
+# Every run skips 4096 clocks (5 time constants of the loaded resonator),
+# because the free ringing that the tone's start excites lies in the band
+# and read as noise in shorter starts.
 SQNR_CLOCKS   = 65536
 SQNR_SKIP     = 4096
-SWEEP_CLOCKS  = 16384
-SWEEP_SKIP    = 4096
-SHORT_CLOCKS  = 2048
-SHORT_SKIP    = 100
+CHECK_CLOCKS  = 16384
+CHECK_SKIP    = 4096
+SHORT_CLOCKS  = 4096
+SHORT_SKIP    = 4096
+RECORD_CLOCKS = 2048
+RECORD_SKIP   = 100
+RECORD_COUNT  = 8
+
+# stable range
 LEVELS_DBFS   = [-12 + 0.5 * step for step in range(25)]
+LEVEL_STEP    = 0.5
+CHECKS        = 4
+NOISE_RISE_DB = 10
 CC_ERROR      = 0.06
-STABLE_LOSS   = 10
-OFFSET_V      = 6e-3
-OFFSET_LEVEL  = -40
-CURVE_DBFS    = [-40, -30, -20, -15, -12, -10, -8, -6, -5, -4, -3, -2, -1, 0]
+ROW_LEVEL     = -3
+ROW_LEVEL_CC  = -6
+
+# The model cannot draw mismatch, so three sigma is taken at the offset_sigma
+# row's bound of 2 mV, which that row holds at every corner.
+OFFSET_SIGMA_V = 2e-3
+OFFSET_V       = 3 * OFFSET_SIGMA_V
+OFFSETS_V      = (0.0, OFFSET_V, -OFFSET_V)
+
+# spreads printed beside the row, gating nothing
+DELAY_SHIFTS_NS = (-1.0, 1.0)
+SPREAD_TONES_HZ = (5e3, 15e3, 20e3, 25e3)
+
+# band-edge tone from rest under an offset
+START_OFFSET_V = 6e-3
+START_LEVEL    = -40
+
+CURVE_DBFS = [-40, -30, -20, -15, -12, -10, -8, -6, -5, -4, -3, -2, -1, 0]
+WORKERS    = 4
 
 SOURCES = [
     "khalba_model_pkg.sv",
@@ -114,9 +142,10 @@ def parse_peak(output):
     raise MeasureError("model run printed no peak_v")
 
 
-def run(binary, params_path, folder, level_dbfs, fin, skip, clocks, fullscale, extra=()):
+def run(binary, params_path, folder, level_dbfs, fin, skip, clocks, fullscale, extra=(),
+        name="bits"):
     """One tone run of the model: its retained bits and peak sense output."""
-    bits_path = folder / "bits.txt"
+    bits_path = Path(folder) / f"{name}.txt"
     if bits_path.exists():
         bits_path.unlink()
     amp = fullscale * 10 ** (level_dbfs / 20)
@@ -129,6 +158,53 @@ def run(binary, params_path, folder, level_dbfs, fin, skip, clocks, fullscale, e
     if len(bits) != clocks:
         raise MeasureError(f"model run wrote {len(bits)} bits, not {clocks}")
     return bits, parse_peak(result.stdout)
+
+
+class Case:
+    """One tone run: level, tone, record and the plusargs that set its conditions."""
+
+    def __init__(self, level, fin, skip, clocks, offset=0.0, cc_error=None, shift_ns=0.0):
+        self.level = level
+        self.fin = fin
+        self.skip = skip
+        self.clocks = clocks
+        self.offset = offset
+        self.cc_error = cc_error
+        self.shift_ns = shift_ns
+
+    def plusargs(self):
+        extra = []
+        if self.offset:
+            extra.append(f"+offset={self.offset:.9g}")
+        if self.cc_error is not None:
+            extra.append(f"+cc_error={self.cc_error:.9g}")
+        if self.shift_ns:
+            extra.append(f"+dac_shift_ns={self.shift_ns:.9g}")
+        return extra
+
+
+class Model:
+    """The built model with its parameters, running cases side by side."""
+
+    def __init__(self, binary, params_path, folder, fullscale, workers=WORKERS):
+        self.binary = binary
+        self.params_path = params_path
+        self.folder = Path(folder)
+        self.fullscale = fullscale
+        self.workers = workers
+        self.names = itertools.count()
+
+    def one(self, case):
+        name = f"bits_{next(self.names)}"
+        try:
+            return run(self.binary, self.params_path, self.folder, case.level, case.fin,
+                       case.skip, case.clocks, self.fullscale, case.plusargs(), name)
+        finally:
+            (self.folder / f"{name}.txt").unlink(missing_ok=True)
+
+    def many(self, cases):
+        with ThreadPoolExecutor(max_workers=self.workers) as pool:
+            return list(pool.map(self.one, cases))
 
 
 # ------------------------------------------------------------------------------
@@ -144,59 +220,171 @@ def spectrum_dbfs(bits):
     return frequency, 20 * np.log10(np.maximum(amplitude, 1e-12))
 
 
-def is_stable(peak_v, sqnr, reference_sqnr):
-    """Stable: sense output inside its swing and SQNR within 10 dB of the exact-Cc run."""
-    return peak_v <= SWING_V and sqnr >= reference_sqnr - STABLE_LOSS
+def inband_noise_dbfs(bits, fin, exclude_hz=()):
+    """In-band power less the tone's three bins, in dB of a full-scale tone.
+
+    The Hann-windowed power is scaled by the window's energy, so the figure
+    is the band's mean square whatever the record's length. Bins at the
+    frequencies in exclude_hz are left out with one bin each side.
+    """
+    power, _, low, high = measure.band_power(bits, fin, FS, FC, HALF_BAND)
+    count = len(power)
+    window = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(count) / count)
+    keep = np.zeros(count, dtype=bool)
+    keep[low:high + 1] = True
+    for frequency in (fin,) + tuple(exclude_hz):
+        centre = int(round(frequency * count / FS))
+        keep[max(centre - 1, 0):centre + 2] = False
+    noise = power[keep].sum()
+    if noise <= 0:
+        raise MeasureError("no noise in the band")
+    # two sides of the band over the window's energy, full-scale tone at 0 dB
+    return 10 * math.log10(4 * noise / (count * np.sum(window ** 2)))
 
 
-def largest_stable(levels, stable):
-    """The largest level at which the run is stable, or None."""
+def folded_third(fin):
+    """Where the third harmonic of a tone near fc lands after sampling."""
+    return abs(FS - 3 * fin)
+
+
+def safe_sqnr(bits, fin):
+    """SQNR, or minus infinity where the loop has left no tone or noise to read."""
+    try:
+        return sqnr_db(bits, fin, FS, FC, HALF_BAND)
+    except MeasureError:
+        return -math.inf
+
+
+def safe_noise(bits, fin):
+    try:
+        return inband_noise_dbfs(bits, fin)
+    except MeasureError:
+        return math.inf
+
+
+def is_stable(peak_v, noise_dbfs, reference_dbfs):
+    """Stable: sense output inside its swing and in-band noise within 10 dB of the reference."""
+    return peak_v <= SWING_V and noise_dbfs <= reference_dbfs + NOISE_RISE_DB
+
+
+def highest_stable(levels, stable):
+    """Highest level below which every level is stable, itself included, or None."""
     if len(levels) != len(stable) or not levels:
         raise MeasureError("levels and verdicts differ in number")
-    passing = [level for level, verdict in zip(levels, stable) if verdict]
-    return max(passing) if passing else None
-
-
-def sweep(run_at, reference_sqnr, fin):
-    """Levels from 0 dBFS down to the first stable one, as (level, sqnr, peak, stable)."""
-    rows = []
-    for level in sorted(LEVELS_DBFS, reverse=True):
-        bits, peak = run_at(level)
-        try:
-            sqnr = sqnr_db(bits, fin, FS, FC, HALF_BAND)
-        except MeasureError:
-            sqnr = -math.inf
-        verdict = is_stable(peak, sqnr, reference_sqnr)
-        rows.append((level, sqnr, peak, verdict))
-        if verdict:
+    found = None
+    for level, verdict in sorted(zip(levels, stable)):
+        if not verdict:
             break
-    return rows
+        found = level
+    return found
+
+
+def worst(values):
+    """The lowest of the readings, for a figure that must hold at every offset."""
+    if not values:
+        raise MeasureError("no readings")
+    return min(values)
 
 
 def worse_tone(tones):
     """The tone furthest below the applied level, from the readings of each sign."""
-    if not tones:
-        raise MeasureError("no tone readings")
-    return min(tones)
+    return worst(tones)
+
+
+def largest_mean(bit_runs):
+    """The largest magnitude of a bitstream's mean over several runs."""
+    if not bit_runs:
+        raise MeasureError("no runs for a mean")
+    means = []
+    for bits in bit_runs:
+        if len(bits) == 0:
+            raise MeasureError("an empty bitstream has no mean")
+        means.append(abs(float(np.mean(bits))))
+    return max(means)
 
 
 # ------------------------------------------------------------------------------
-# Bench
+# Stable range
 # ------------------------------------------------------------------------------
 
-def model_bench(folder, params_path):
-    """Every model figure of one corner, written beside the runs."""
-    params = read_params(params_path)
-    binary = build(folder)
-    fullscale = fullscale_v(params)
+def sweep(model, reference, fin, cc_error=None):
+    """Short runs at every level from -12 dBFS up, as (level, noise, peak, stable) rows.
+
+    A short run that fails is run again at the check length, from the lowest
+    level up to the first that fails there too, because a short record's
+    noise reading scatters by a few dB.
+    """
+    cases = [Case(level, fin, SHORT_SKIP, SHORT_CLOCKS, cc_error=cc_error) for level in LEVELS_DBFS]
+    rows = []
+    for level, (bits, peak) in zip(LEVELS_DBFS, model.many(cases)):
+        noise = safe_noise(bits, fin)
+        rows.append((level, noise, peak, is_stable(peak, noise, reference)))
+    for index, (level, _, _, verdict) in enumerate(rows):
+        if verdict:
+            continue
+        (bits, peak), = model.many([Case(level, fin, CHECK_SKIP, CHECK_CLOCKS, cc_error=cc_error)])
+        noise = safe_noise(bits, fin)
+        rows[index] = (level, noise, peak, is_stable(peak, noise, reference))
+        if not rows[index][3]:
+            break
+    return rows
+
+
+def confirmed_level(model, reference, fin, found, cc_error=None):
+    """The sweep's level, stepped down until a long run there is stable too."""
+    level = LEVELS_DBFS[0] - LEVEL_STEP if found is None else found
+    for _ in range(CHECKS):
+        if level < LEVELS_DBFS[0]:
+            return level
+        (bits, peak), = model.many([Case(level, fin, CHECK_SKIP, CHECK_CLOCKS, cc_error=cc_error)])
+        if is_stable(peak, safe_noise(bits, fin), reference):
+            return level
+        level -= LEVEL_STEP
+    return level
+
+
+def held_at_offsets(model, reference, fin, level, cc_errors):
+    """Whether every long run at level, at plus and minus three sigma, is stable."""
+    cases = [Case(level, fin, CHECK_SKIP, CHECK_CLOCKS, offset=offset, cc_error=cc_error)
+             for cc_error in cc_errors for offset in OFFSETS_V if offset]
+    verdicts = [is_stable(peak, safe_noise(bits, fin), reference) for bits, peak in model.many(cases)]
+    return verdicts
+
+
+def stable_range(model, fin, reference):
+    """stable_dbfs and stable_cc6_dbfs, and the sweep rows for levels.csv."""
     figures = {}
+    table = []
 
-    # SQNR at -6 dBFS
-    fin = bin_frequency(FC + 10e3, SQNR_CLOCKS)
-    bits, peak = run(binary, params_path, folder, -6, fin, SQNR_SKIP, SQNR_CLOCKS, fullscale)
-    figures["sqnr_db"] = sqnr_db(bits, fin, FS, FC, HALF_BAND)
-    figures["tone_dbfs"] = tone_dbfs(bits, fin, FS)
-    figures["peak_v"] = peak
+    rows = sweep(model, reference, fin)
+    table += [row + (0,) for row in rows]
+    level = confirmed_level(model, reference, fin,
+                            highest_stable([row[0] for row in rows], [row[3] for row in rows]))
+    if level >= ROW_LEVEL and not all(held_at_offsets(model, reference, fin, ROW_LEVEL, [None])):
+        level = min(level, ROW_LEVEL - LEVEL_STEP)
+    figures["stable_dbfs"] = level
+
+    levels = []
+    for sign in (+1, -1):
+        cc_error = sign * CC_ERROR
+        rows = sweep(model, reference, fin, cc_error)
+        table += [row + (cc_error * 100,) for row in rows]
+        levels.append(confirmed_level(model, reference, fin,
+                                      highest_stable([row[0] for row in rows],
+                                                     [row[3] for row in rows]), cc_error))
+    level = worst(levels)
+    if level >= ROW_LEVEL_CC and not all(held_at_offsets(model, reference, fin, ROW_LEVEL_CC,
+                                                         [CC_ERROR, -CC_ERROR])):
+        level = min(level, ROW_LEVEL_CC - LEVEL_STEP)
+    figures["stable_cc6_dbfs"] = level
+    return figures, table
+
+
+# ------------------------------------------------------------------------------
+# Benches
+# ------------------------------------------------------------------------------
+
+def write_spectrum(folder, bits):
     frequency, level = spectrum_dbfs(bits)
     keep = (frequency > FC - 250e3) & (frequency < FC + 250e3)
     with open(folder / "spectrum.csv", "w", newline="") as handle:
@@ -204,48 +392,104 @@ def model_bench(folder, params_path):
         writer.writerow(["freq_hz", "dbfs"])
         writer.writerows(zip(frequency[keep], np.round(level[keep], 3)))
 
-    # the long transistor run's record: 2048 clocks after 100
-    fin_short = bin_frequency(FC + 10e3, SHORT_CLOCKS)
-    bits, _ = run(binary, params_path, folder, -6, fin_short, SHORT_SKIP, SHORT_CLOCKS, fullscale)
-    figures["sqnr_2048_db"] = sqnr_db(bits, fin_short, FS, FC, HALF_BAND)
 
-    # stable range, at the trim code and with Cc 6% off C0
-    fin = bin_frequency(FC + 10e3, SWEEP_CLOCKS)
-
-    def run_at(level, extra=()):
-        return run(binary, params_path, folder, level, fin, SWEEP_SKIP, SWEEP_CLOCKS, fullscale, extra)
-
-    bits, _ = run_at(-6, ["+cc_error=0"])
-    reference = sqnr_db(bits, fin, FS, FC, HALF_BAND)
-    figures["sqnr_exact_cc_db"] = reference
-    # a sweep with no stable level reads half a step below the range
-    def stable_level(rows):
-        found = largest_stable([row[0] for row in rows], [row[3] for row in rows])
-        return found if found is not None else LEVELS_DBFS[0] - 0.5
-
-    table = []
-    rows = sweep(run_at, reference, fin)
-    figures["stable_dbfs"] = stable_level(rows)
-    table += [row + (0,) for row in rows]
-    levels = []
-    for sign in (+1, -1):
-        extra = [f"+cc_error={sign * CC_ERROR}"]
-        rows = sweep(lambda level: run_at(level, extra), reference, fin)
-        levels.append(stable_level(rows))
-        table += [row + (sign * CC_ERROR * 100,) for row in rows]
-    figures["stable_cc6_dbfs"] = min(levels)
+def write_levels(folder, table):
     with open(folder / "levels.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["level_dbfs", "sqnr_db", "peak_v", "stable", "cc_error_pct"])
-        for level, sqnr, peak, verdict, cc_pct in table:
-            writer.writerow([level, f"{sqnr:.2f}", f"{peak:.4g}", int(verdict), cc_pct])
+        writer.writerow(["level_dbfs", "noise_dbfs", "peak_v", "stable", "cc_error_pct"])
+        for level, noise, peak, verdict, cc_pct in table:
+            writer.writerow([level, f"{noise:.2f}", f"{peak:.4g}", int(verdict), cc_pct])
 
-    # from rest at the band edge with a quantizer offset of each sign
-    fin = bin_frequency(FC + HALF_BAND, SWEEP_CLOCKS)
+
+def sqnr_figures(model):
+    """The row's tone at zero and plus and minus three sigma, and its spreads."""
+    figures = {}
+    fin = bin_frequency(FC + 10e3, SQNR_CLOCKS)
+    cases = [Case(-6, fin, SQNR_SKIP, SQNR_CLOCKS, offset=offset) for offset in OFFSETS_V]
+    cases += [Case(-6, fin, SQNR_SKIP, SQNR_CLOCKS, shift_ns=shift) for shift in DELAY_SHIFTS_NS]
+    tones = [bin_frequency(FC + offset, SQNR_CLOCKS) for offset in SPREAD_TONES_HZ]
+    cases += [Case(-6, tone, SQNR_SKIP, SQNR_CLOCKS) for tone in tones]
+    record_fin = bin_frequency(FC + 10e3, RECORD_CLOCKS)
+    cases.append(Case(-6, record_fin, RECORD_SKIP, RECORD_CLOCKS * RECORD_COUNT))
+    results = model.many(cases)
+
+    offset_runs = results[:len(OFFSETS_V)]
+    readings = [safe_sqnr(bits, fin) for bits, _ in offset_runs]
+    bits, peak = offset_runs[0]
+    figures["sqnr_db"] = worst(readings)
+    figures["sqnr_zero_offset_db"] = readings[0]
+    figures["sqnr_offset_pos_db"] = readings[1]
+    figures["sqnr_offset_neg_db"] = readings[2]
+    figures["offset_mean"] = largest_mean([bits for bits, _ in offset_runs[1:]])
+    figures["tone_dbfs"] = tone_dbfs(bits, fin, FS)
+    figures["peak_v"] = peak
+    noise = safe_noise(bits, fin)
+    figures["third_harmonic_cost_db"] = noise - inband_noise_dbfs(bits, fin, [folded_third(fin)])
+    write_spectrum(model.folder, bits)
+
+    shifted = results[len(OFFSETS_V):len(OFFSETS_V) + len(DELAY_SHIFTS_NS)]
+    for shift, (bits, _) in zip(DELAY_SHIFTS_NS, shifted):
+        figures[f"sqnr_dac_{'early' if shift < 0 else 'late'}_1ns_db"] = safe_sqnr(bits, fin)
+
+    # the row's own tone is the fifth of the spread
+    start = len(OFFSETS_V) + len(DELAY_SHIFTS_NS)
+    spread = [safe_sqnr(bits, tone) for tone, (bits, _) in zip(tones, results[start:start + len(tones)])]
+    spread.append(readings[0])
+    figures["sqnr_tones_min_db"] = min(spread)
+    figures["sqnr_tones_mean_db"] = float(np.mean(spread))
+    figures["sqnr_tones_max_db"] = max(spread)
+
+    # consecutive windows of the transistor long run's length
+    bits, _ = results[-1]
+    windows = [safe_sqnr(bits[index * RECORD_CLOCKS:(index + 1) * RECORD_CLOCKS], record_fin)
+               for index in range(RECORD_COUNT)]
+    figures["sqnr_2048_db"] = windows[0]
+    figures["sqnr_2048_min_db"] = min(windows)
+    figures["sqnr_2048_max_db"] = max(windows)
+    return figures
+
+
+def model_bench(folder, params_path):
+    """Every figure of the model bench at one corner, written beside the runs."""
+    params = read_params(params_path)
+    model = Model(build(folder), params_path, folder, fullscale_v(params))
+    figures = sqnr_figures(model)
+
+    fin = bin_frequency(FC + 10e3, SHORT_CLOCKS)
+    (bits, _), = model.many([Case(-6, fin, CHECK_SKIP, CHECK_CLOCKS, cc_error=0.0)])
+    reference = inband_noise_dbfs(bits, fin)
+    figures["noise_reference_dbfs"] = reference
+    stable, table = stable_range(model, fin, reference)
+    figures.update(stable)
+    write_levels(folder, table)
+    return figures
+
+
+def level_bench(folder, params_path):
+    """The named levels under offset, the mean and the band-edge tone from rest.
+
+    Short enough that the model's planted faults rerun it at every corner.
+    """
+    params = read_params(params_path)
+    model = Model(build(folder), params_path, folder, fullscale_v(params))
+    figures = {}
+
+    fin = bin_frequency(FC + 10e3, CHECK_CLOCKS)
+    (bits, _), = model.many([Case(-6, fin, CHECK_SKIP, CHECK_CLOCKS, cc_error=0.0)])
+    reference = inband_noise_dbfs(bits, fin)
+    verdicts = held_at_offsets(model, reference, fin, ROW_LEVEL, [None])
+    verdicts += held_at_offsets(model, reference, fin, ROW_LEVEL_CC, [CC_ERROR, -CC_ERROR])
+    figures["unstable_runs"] = verdicts.count(False)
+
+    cases = [Case(-6, fin, CHECK_SKIP, CHECK_CLOCKS, offset=offset) for offset in OFFSETS_V if offset]
+    figures["offset_mean"] = largest_mean([bits for bits, _ in model.many(cases)])
+
+    # from rest at the band edge with an offset of each sign
+    fin = bin_frequency(FC + HALF_BAND, CHECK_CLOCKS)
+    cases = [Case(START_LEVEL, fin, CHECK_SKIP, CHECK_CLOCKS, offset=sign * START_OFFSET_V)
+             for sign in (+1, -1)]
     tones = []
-    for sign in (+1, -1):
-        bits, _ = run(binary, params_path, folder, OFFSET_LEVEL, fin, SWEEP_SKIP, SWEEP_CLOCKS,
-                      fullscale, [f"+offset={sign * OFFSET_V}"])
+    for bits, _ in model.many(cases):
         try:
             tones.append(tone_dbfs(bits, fin, FS))
         except MeasureError:
@@ -258,17 +502,11 @@ def level_curve(folder):
     """SQNR against input level from a model run folder's parameters, for the datasheet."""
     params_path = folder / "model.params"
     params = read_params(params_path)
-    binary = build(folder)
-    fin = bin_frequency(FC + 10e3, SWEEP_CLOCKS)
-    rows = []
-    for level in CURVE_DBFS:
-        bits, peak = run(binary, params_path, folder, level, fin, SWEEP_SKIP, SWEEP_CLOCKS,
-                         fullscale_v(params))
-        try:
-            sqnr = sqnr_db(bits, fin, FS, FC, HALF_BAND)
-        except MeasureError:
-            sqnr = -math.inf
-        rows.append((level, sqnr, peak, int(peak <= SWING_V)))
+    model = Model(build(folder), params_path, folder, fullscale_v(params))
+    fin = bin_frequency(FC + 10e3, CHECK_CLOCKS)
+    results = model.many([Case(level, fin, CHECK_SKIP, CHECK_CLOCKS) for level in CURVE_DBFS])
+    rows = [(level, safe_sqnr(bits, fin), peak, int(peak <= SWING_V))
+            for level, (bits, peak) in zip(CURVE_DBFS, results)]
     with open(folder / "curve.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["level_dbfs", "sqnr_db", "peak_v", "stable"])
@@ -292,6 +530,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="figures of the KHALBA real-number model")
     parser.add_argument("--params", help="block-run file (default: block runs at the corner)")
     parser.add_argument("--code", type=int, help="trim code (default: the nearest)")
+    parser.add_argument("--levels", action="store_true",
+                        help="the named levels under offset, the mean and the tone from rest")
     parser.add_argument("--curve", help="a model run folder: SQNR against level into its curve.csv")
     arguments = parser.parse_args(argv)
     folder = Path(os.environ.get("SIGNOFF_DIR") or ".").resolve()
@@ -305,7 +545,8 @@ def main(argv=None):
         else:
             params_path = folder / "model.params"
             block_runs(params_path, arguments.code)
-        figures = model_bench(folder, params_path)
+        bench = level_bench if arguments.levels else model_bench
+        figures = bench(folder, params_path)
     except MeasureError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -34,18 +34,29 @@ RIN_HZ    = 2e6
 CLIP_A    = 20e-6
 BRACKET_V = 40e-3
 
+# DC loop bench: two runs from reset, which ends at clock 2, with the bit
+# high and with it low; the step is read over clocks 10 to 60, within a
+# tenth of a volt of reset
+DCL_START_CLOCK  = 2
+DCL_SLOPE_CLOCKS = (10, 60)
+DCL_REACH_CLOCK  = 164
+
+# A fitted slew limit that the fitted poles alone pass by less than 10% is
+# the fit's rounding of a linear step's peak, not slewing.
+SLEW_BINDS = 1.1
+
 # parameter file, in the model's order
 NAMES = [
     "vdd", "code", "rm_ohm", "lm_h", "cm_f", "c0_f",
     "leg_ohm", "dac_a",
     "drv_gain_ohm", "drv_a_s", "drv_b_s2", "drv_c_s", "drv_slew_vps", "drv_cm_kick_v", "drv_cm_tau_s",
-    "brg_c_diff_f", "brg_c_cm_f",
+    "brg_c_diff_f", "brg_c_cm_f", "brg_cm_slope",
     "sns_gain_ohm", "sns_a_s", "sns_b_s2", "sns_c_s",
     "sns_gain_test_ohm", "sns_a_test_s", "sns_b_test_s2", "sns_c_test_s",
     "sns_rin_ohm", "sns_clip_v",
     "cmp_sign", "cmp_offset_v", "cmp_aux_gain", "cmp_delay_s", "cmp_sample_s",
-    "cmp_kick_v", "cmp_kick_at_s", "cmp_kick_tau_s",
-    "dcl_v", "dcl_tau_s",
+    "cmp_kick_above_v", "cmp_kick_below_v", "cmp_kick_at_s", "cmp_kick_tau_s",
+    "dcl_start_v", "dcl_step_v", "dcl_low_v", "dcl_high_v",
     "rt_polarity", "rt_dac_delay_s", "rt_dac_edge_s", "rt_test_polarity", "rt_test_delay_s",
 ]
 INTEGERS = {"code", "cmp_sign", "rt_polarity", "rt_test_polarity"}
@@ -67,26 +78,10 @@ class ParamsError(Exception):
 # ngspice output
 # ------------------------------------------------------------------------------
 
-# Decks that may start from a transient operating point. With the
-# comparator's latch in the deck the DC solver fails now and then. In
-# frontend.sp the figures are small-signal responses of the amplifiers, which
-# the latch's state does not enter; in kick.sp the kick is read at the second
-# clock edge, after the first has set the latch.
-TRANSIENT_OP_ALLOWED = {"frontend.sp", "kick.sp"}
-
-
 def check_log(text, deck):
-    started = finished = 0
     for number, line in enumerate(text.splitlines(), start=1):
-        if re.search(r"transient op started", line, re.IGNORECASE) and deck in TRANSIENT_OP_ALLOWED:
-            started += 1
-            continue
-        if re.search(r"transient op finished successfully", line, re.IGNORECASE):
-            finished += 1
         if FAILURES.search(line):
             raise ParamsError(f"{deck}: line {number} of its log: {line.strip()}")
-    if started != finished:
-        raise ParamsError(f"{deck}: a transient operating point did not finish")
 
 
 def parse_values(text, names, deck):
@@ -275,6 +270,23 @@ def bridge_figures(values):
     return diff, common
 
 
+def common_slope(diff, common):
+    """Change of the common-mode residual per change of the differential one.
+
+    Both move with C0 - Cc over the trim codes, so a least-squares line
+    through the sixteen pairs carries an error in Cc over to both terms.
+    """
+    codes = sorted(diff)
+    if len(codes) < 2 or sorted(common) != codes:
+        raise ParamsError("bridge: the slope needs both residuals at two or more codes")
+    x = np.array([diff[code] for code in codes])
+    y = np.array([common[code] for code in codes])
+    if not np.all(np.isfinite(x)) or not np.all(np.isfinite(y)) or np.ptp(x) == 0:
+        raise ParamsError("bridge: the differential residual does not move with the code")
+    slope, _ = np.polyfit(x, y, 1)
+    return float(slope)
+
+
 def front_figures(values):
     figures = {"leg_ohm": (values["leg_p_ohm"] + values["leg_n_ohm"]) / 2,
                "dac_a":   values["dac_a"]}
@@ -326,6 +338,121 @@ def driver_step(table, vdd):
              step_excursion(time, common, rise, rise + 150e-9, "driver common mode, rising step")]
     kick, tau = max(kicks, key=lambda entry: abs(entry[0]))
     return {"drv_slew_vps": slew, "drv_cm_kick_v": kick, "drv_cm_tau_s": tau}
+
+
+def driver_response(gain, a, b, c, slew, time, current, step=20e-12):
+    """Differential driver output of the model for a DAC current waveform.
+
+    Integrated as the model does, each output held to slew V/s (0: no
+    limit), on a grid of step from the state that the first current sample
+    holds.
+    """
+    grid = np.arange(time[0], time[-1], step)
+    drive = gain * np.interp(grid, time, current)
+    limit = 2 * slew * step if slew > 0 else math.inf
+    x = vd = float(drive[0])
+    rate = 0.0
+    output = np.empty_like(grid)
+    for index, target in enumerate(drive):
+        rate += (target - x - a * rate) / b * step
+        x += rate * step
+        change = (x - vd) / c * step
+        vd += min(max(change, -limit), limit)
+        output[index] = vd
+    return grid, output
+
+
+def nelder_mead(cost, start, scales, iterations):
+    """Minimum of cost by the simplex method, a fixed number of iterations."""
+    count = len(start)
+    points = [np.asarray(start, dtype=float)]
+    points += [points[0] + scales[index] * np.eye(count)[index] for index in range(count)]
+    values = [cost(point) for point in points]
+    for _ in range(iterations):
+        order = np.argsort(values)
+        points = [points[index] for index in order]
+        values = [values[index] for index in order]
+        centre = np.mean(points[:-1], axis=0)
+        reflected = centre + (centre - points[-1])
+        value = cost(reflected)
+        if value < values[0]:
+            expanded = centre + 2 * (centre - points[-1])
+            other = cost(expanded)
+            points[-1], values[-1] = (expanded, other) if other < value else (reflected, value)
+        elif value < values[-2]:
+            points[-1], values[-1] = reflected, value
+        else:
+            contracted = centre + 0.5 * (points[-1] - centre)
+            other = cost(contracted)
+            if other < values[-1]:
+                points[-1], values[-1] = contracted, other
+            else:
+                points = [points[0]] + [points[0] + 0.5 * (point - points[0]) for point in points[1:]]
+                values = [values[0]] + [cost(point) for point in points[1:]]
+    best = int(np.argmin(values))
+    return points[best], values[best]
+
+
+def step_residual(time, current, measured, gain, step):
+    """rms difference of the model's response from a measured step, by pole set."""
+    grid = np.arange(time[0], time[-1], step)
+    reference = np.interp(grid, time, measured)
+
+    def residual(a, b, c, slew):
+        _, model = driver_response(gain, a, b, c, slew, time, current, step)
+        return math.sqrt(float(np.mean((model - reference) ** 2)))
+    return residual
+
+
+def fit_driver_step(table, figures, step=20e-12, iterations=120):
+    """Driver poles and slew fitted to the DAC step in the time domain.
+
+    The small-signal fit starts the search, and the measured DAC current
+    drives the model, so the DAC's own edge is no part of the fit. The slew
+    limit is kept only where it binds: if the fitted poles alone stay under
+    SLEW_BINDS times it, the output stage is taken not to slew and 0 is
+    written. Returns the four figures and the rms residual in % of the step.
+    """
+    time = table["time"]
+    current = (table["i(vdacp)"] - table["i(vdacn)"]) / 2
+    gain = figures["drv_gain_ohm"]
+    swing = 2 * abs(gain * figures["dac_a"])
+    if swing == 0 or len(time) < 2:
+        raise ParamsError("driver step: no step to fit")
+    residual = step_residual(time, current, table["v(dp)"] - table["v(dn)"], gain, step)
+
+    start = np.log([figures["drv_a_s"], figures["drv_b_s2"], figures["drv_c_s"],
+                    figures["drv_slew_vps"]])
+    best, _ = nelder_mead(lambda point: residual(*np.exp(point)), start, [0.2, 0.3, 0.2, 0.1],
+                          iterations)
+    a, b, c, slew = (float(value) for value in np.exp(best))
+    _, linear = driver_response(gain, a, b, c, 0.0, time, current, step)
+    if float(np.max(np.abs(np.diff(linear)))) / step / 2 <= SLEW_BINDS * slew:
+        slew = 0.0
+    fitted = {"drv_a_s": a, "drv_b_s2": b, "drv_c_s": c, "drv_slew_vps": slew}
+    return fitted, 100 * residual(a, b, c, slew) / swing
+
+
+def fit_sense_step(table, figures, step=20e-12, iterations=90):
+    """Sense-stage poles fitted to a current step in the time domain.
+
+    The stage is linear over the step (a fifth of its clip level), so the
+    three poles alone are fitted, from the small-signal fit. Returns the
+    three figures and the rms residual in % of the step.
+    """
+    time = table["time"]
+    current = table["i(vsstep)"]
+    gain = figures["sns_gain_ohm"]
+    swing = abs(gain) * float(np.max(np.abs(current)))
+    if swing == 0 or len(time) < 2:
+        raise ParamsError("sense step: no step to fit")
+    residual = step_residual(time, current, table["v(sense_p)"] - table["v(sense_n)"], gain, step)
+
+    start = np.log([figures["sns_a_s"], figures["sns_b_s2"], figures["sns_c_s"]])
+    best, _ = nelder_mead(lambda point: residual(*np.exp(point), 0.0), start, [0.2, 0.3, 0.2],
+                          iterations)
+    a, b, c = (float(value) for value in np.exp(best))
+    return {"sns_a_s": a, "sns_b_s2": b, "sns_c_s": c}, 100 * residual(a, b, c, 0.0) / swing
 
 
 def comparator_threshold(values):
@@ -403,16 +530,45 @@ def decision_timing(table, vdd):
     return figures
 
 
-def dc_loop_tau(table, vdd, steady):
-    time = table["time"]
-    output = table["v(auxp)"] - table["v(auxn)"]
-    start = float(output[0])
-    if start * steady >= 0:
-        raise ParamsError("dc_loop.sp: the step does not reverse the output")
-    step = first_crossing(time, table["v(dac_d)"], vdd / 2, +1, 0, time[-1], "DC loop, d rising")
-    target = start + (1 - 1 / math.e) * (steady - start)
-    direction = 1 if steady > start else -1
-    return first_crossing(time, output, target, direction, step, time[-1], "DC loop step") - step
+def dc_loop_levels(table, vdd):
+    """The DC loop's output (auxp - auxn) 2 ns before each rising clk edge,
+    where the comparator is about to sample."""
+    for name in ("time", "v(clk)", "aux"):
+        if name not in table:
+            raise ParamsError(f"dc_loop.sp: no column {name}")
+    rises = crossings(table["time"], table["v(clk)"], vdd / 2, +1)
+    if len(rises) <= DCL_REACH_CLOCK:
+        raise ParamsError(f"dc_loop.sp: {len(rises)} clock edges, {DCL_REACH_CLOCK + 1} needed")
+    return np.interp(rises - 2e-9, table["time"], table["aux"])
+
+
+def dc_loop_figures(high, low, vdd):
+    """Start, step a clock and reach of the DC loop from its runs with the
+    bit high and low.
+
+    The step is the change a clock with the bit high, so it is negative
+    where a one lowers auxp - auxn. The levels reached at the end of the runs
+    bound the model's DC loop, which the bench shows to reach them.
+    """
+    first, last = DCL_SLOPE_CLOCKS
+    starts, steps, reached = [], [], []
+    for table in (high, low):
+        levels = dc_loop_levels(table, vdd)
+        starts.append(float(levels[DCL_START_CLOCK]))
+        steps.append(float(levels[last] - levels[first]) / (last - first))
+        reached.append(float(levels[DCL_REACH_CLOCK]))
+    down, up = steps
+    if down * up >= 0:
+        raise ParamsError("dc_loop.sp: the loop does not move against the bit both ways")
+    if not 0.9 <= abs(down / up) <= 1.1:
+        raise ParamsError(f"dc_loop.sp: steps of {down:.4g} and {up:.4g} V a clock")
+
+    start = sum(starts) / 2
+    low_v, high_v = sorted(reached)
+    if not low_v < start < high_v:
+        raise ParamsError(f"dc_loop.sp: start {start:.4g} V outside {low_v:.4g} to {high_v:.4g} V")
+    return {"dcl_start_v": start, "dcl_step_v": (down - up) / 2,
+            "dcl_low_v": low_v, "dcl_high_v": high_v}
 
 
 # ------------------------------------------------------------------------------
@@ -466,11 +622,13 @@ class Runner:
 
 
 def kick_figures(tables, vdd):
-    """Comparator kickback on the sense outputs: signed size, time and decay.
+    """Comparator kickback on the sense outputs: size of each sign, time and decay.
 
-    The size is positive where the kick moves the output further the way it
-    was decided. Each table holds one run with the output held to one sign;
-    the figures are the mean of the two.
+    Each table holds one run with the output held to one sign. The kick
+    after a decision above the threshold and the one after a decision below
+    are kept apart, each as the signed change of the output, because the
+    regeneration need not kick the two ways alike. Time and decay are the
+    mean of the two.
     """
     sizes, times, decays, signs = [], [], [], []
     for table in tables:
@@ -494,13 +652,16 @@ def kick_figures(tables, vdd):
         settled = np.flatnonzero(np.abs(deviation[peak:]) <= abs(size) / math.e)
         if size == 0 or not settled.size:
             raise ParamsError("kick.sp: the kick does not decay within 30 ns")
-        sizes.append(size)
+        sizes.append(sign * size)
         times.append(float(time[after][peak] - edge))
         decays.append(float(time[after][peak + settled[0]] - time[after][peak]))
         signs.append(sign)
     if sorted(signs) != [-1.0, 1.0]:
         raise ParamsError("kick.sp: the two runs do not hold opposite signs")
-    return {"cmp_kick_v": float(np.mean(sizes)), "cmp_kick_at_s": float(np.mean(times)),
+    above = signs.index(1.0)
+    below = signs.index(-1.0)
+    return {"cmp_kick_above_v": sizes[above], "cmp_kick_below_v": sizes[below],
+            "cmp_kick_at_s": float(np.mean(times)),
             "cmp_kick_tau_s": max(float(np.mean(decays)), 1e-12)}
 
 
@@ -533,14 +694,19 @@ def extract(code=None, runner=None):
     names += [f"{prefix}_f_0" for prefix in ("drv", "sns", "tst")]
     names += [f"{prefix}_{part}_{point}" for prefix in ("drv", "sns", "tst")
               for part in ("f", "re", "im") for point in (1, 2, 3)]
-    outputs = ("step.txt", "clip_pos.txt", "clip_neg.txt")
+    outputs = ("step.txt", "clip_pos.txt", "clip_neg.txt", "sense_step.txt")
     values = parse_values(runner.run("frontend.sp", outputs, code), names, "frontend.sp")
     if not math.isclose(values["vdd_level"], vdd, rel_tol=1e-9):
         raise ParamsError(f"frontend.sp ran at {values['vdd_level']} V, the corner is at {vdd} V")
     front = front_figures(values)
     front["sns_clip_v"] = clip_level(read_table(runner.folder / "clip_pos.txt"),
                                      read_table(runner.folder / "clip_neg.txt"))
-    front.update(driver_step(read_table(runner.folder / "step.txt"), vdd))
+    step = read_table(runner.folder / "step.txt")
+    front.update(driver_step(step, vdd))
+    fitted, _ = fit_driver_step(step, front)
+    front.update(fitted)
+    fitted, _ = fit_sense_step(read_table(runner.folder / "sense_step.txt"), front)
+    front.update(fitted)
 
     # comparator and retime
     names = [f"cmp_{name}_{search}" for search in (0, 1)
@@ -555,13 +721,13 @@ def extract(code=None, runner=None):
                                   for name in ("kick_pos.txt", "kick_neg.txt")], vdd))
 
     # DC loop
-    values = parse_values(runner.run("dc_loop.sp", ("dc_loop.txt",)), ["dcl_v"], "dc_loop.sp")
-    loop = {"dcl_v": values["dcl_v"],
-            "dcl_tau_s": dc_loop_tau(read_table(runner.folder / "dc_loop.txt"), vdd,
-                                     values["dcl_v"])}
+    runner.run("dc_loop.sp", ("dc_loop_high.txt", "dc_loop_low.txt"))
+    loop = dc_loop_figures(read_table(runner.folder / "dc_loop_high.txt"),
+                           read_table(runner.folder / "dc_loop_low.txt"), vdd)
 
     params = {"vdd": vdd, "code": code, "rm_ohm": RM_OHM, "lm_h": LM_H, "cm_f": CM_F, "c0_f": C0_F,
-              "brg_c_diff_f": diff[code], "brg_c_cm_f": common[code]}
+              "brg_c_diff_f": diff[code], "brg_c_cm_f": common[code],
+              "brg_cm_slope": common_slope(diff, common)}
     for group in (front, decision, loop):
         params.update(group)
     check_complete(params)
@@ -586,10 +752,32 @@ def format_value(name, value):
     return repr(float(value))
 
 
-def write_params(path, params):
+def write_params(path, params, comment=None):
+    """The parameter file, with an optional first line '# comment'."""
     check_complete(params)
     lines = [f"{name} {format_value(name, params[name])}" for name in NAMES]
+    if comment is not None:
+        if "\n" in comment:
+            raise ParamsError("the comment must be one line")
+        lines.insert(0, f"# {comment}")
     Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_params(path):
+    """Every name of a parameter file; lines that start with # are comments."""
+    params = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
+        fields = line.split()
+        if not fields or fields[0].startswith("#"):
+            continue
+        if len(fields) != 2 or fields[0] in params:
+            raise ParamsError(f"{path}:{number}: expected one 'name value' a name")
+        try:
+            params[fields[0]] = int(fields[1]) if fields[0] in INTEGERS else float(fields[1])
+        except ValueError:
+            raise ParamsError(f"{path}:{number}: not a number: {fields[1]}") from None
+    check_complete(params)
+    return params
 
 
 # ------------------------------------------------------------------------------
@@ -606,14 +794,26 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="model parameters from block runs")
     parser.add_argument("--code", type=int, help="trim code (default: the code nearest C0)")
     parser.add_argument("--out", help="parameter file (default: $SIGNOFF_DIR/model.params)")
+    parser.add_argument("--copy", help="a parameter file to copy to --out, with --comment, instead of block runs")
+    parser.add_argument("--comment", help="first line of the written file, after '# '")
     args = parser.parse_args(argv)
+
+    if args.copy:
+        try:
+            if not args.out:
+                raise ParamsError("--copy needs --out")
+            write_params(args.out, read_params(args.copy), args.comment)
+        except (ParamsError, OSError) as error:
+            print(f"model_params: {error}", file=sys.stderr)
+            return 1
+        return 0
 
     try:
         runner = Runner(environment("SIGNOFF_DIR"), environment("SIGNOFF_HEADER"),
                         environment("SIGNOFF_NETLIST"))
         params = extract(args.code, runner)
         out = Path(args.out) if args.out else runner.folder / "model.params"
-        write_params(out, params)
+        write_params(out, params, args.comment)
     except (ParamsError, OSError) as error:
         print(f"model_params: {error}", file=sys.stderr)
         return 1

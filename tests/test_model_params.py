@@ -272,22 +272,70 @@ def test_current_edge_fails_without_a_sign_change():
         params.current_edge(time, current, 50e-9, "test")
 
 
-def test_dc_loop_tau_reads_the_time_constant():
-    time = np.linspace(0, 20e-6, 20001)
-    drive = edges(time, [100e-9])
-    output = -0.2 + 0.4 * np.exp(-np.clip(time - 100e-9, 0, None) / 2e-6)
-    tau = params.dc_loop_tau({"time": time, "v(dac_d)": drive, "v(auxp)": output / 2,
-                              "v(auxn)": -output / 2}, VDD, -0.2)
-    assert tau == approx(2e-6, rel=1e-3)
+def dc_loop_run(start, step, reach, clocks=165):
+    """DC loop output of one bench run: a ramp of step a clock from start after
+    reset ends at clock 2, up to reach; each count lands on a falling clk edge."""
+    period = 125e-9
+    time = np.arange(0, clocks * period, 1e-9)
+    rises = 20.5e-9 + period * np.arange(clocks)
+    falls = rises + 63e-9
+    clock = edges(time, np.sort(np.concatenate((rises, falls))), rise=1e-9)
+    level = np.full_like(time, start)
+    for index, fall in enumerate(falls[2:], start=1):
+        value = start + step * index
+        level[time >= fall] = min(value, reach) if step > 0 else max(value, reach)
+    return {"time": time, "v(clk)": clock, "aux": level}
 
 
-def test_dc_loop_tau_fails_when_the_output_does_not_reverse():
-    time = np.linspace(0, 20e-6, 2001)
-    drive = edges(time, [100e-9])
-    output = np.full_like(time, -0.2)
-    with pytest.raises(ParamsError):
-        params.dc_loop_tau({"time": time, "v(dac_d)": drive, "v(auxp)": output,
-                            "v(auxn)": 0 * output}, VDD, -0.2)
+def test_dc_loop_figures_known_answer():
+    high = dc_loop_run(0.7e-3, -1.1e-3, -0.15)
+    low = dc_loop_run(0.7e-3, 1.1e-3, 0.16)
+    figures = params.dc_loop_figures(high, low, VDD)
+    assert figures["dcl_start_v"] == approx(0.7e-3)
+    assert figures["dcl_step_v"] == approx(-1.1e-3)
+    assert figures["dcl_low_v"] == approx(-0.15)
+    assert figures["dcl_high_v"] == approx(0.16)
+
+
+def test_dc_loop_figures_keep_the_sign_of_a_turned_loop():
+    high = dc_loop_run(-0.7e-3, 1.1e-3, 0.16)
+    low = dc_loop_run(-0.7e-3, -1.1e-3, -0.15)
+    figures = params.dc_loop_figures(high, low, VDD)
+    assert figures["dcl_step_v"] == approx(1.1e-3)
+    assert figures["dcl_low_v"] == approx(-0.15)
+    assert figures["dcl_high_v"] == approx(0.16)
+
+
+def test_dc_loop_figures_fail_on_a_loop_that_does_not_count():
+    with pytest.raises(ParamsError, match="both ways"):
+        params.dc_loop_figures(dc_loop_run(0.0, 0.0, 0.0), dc_loop_run(0.0, 0.0, 0.0), VDD)
+    with pytest.raises(ParamsError, match="both ways"):
+        params.dc_loop_figures(dc_loop_run(0.0, -1.1e-3, -0.15), dc_loop_run(0.0, -1.1e-3, -0.15), VDD)
+
+
+def test_dc_loop_figures_fail_on_unequal_steps():
+    for down, up in ((-2.2e-3, 1.1e-3), (-1.1e-3, 2.2e-3)):
+        with pytest.raises(ParamsError, match="steps"):
+            params.dc_loop_figures(dc_loop_run(0.0, down, -0.3), dc_loop_run(0.0, up, 0.3), VDD)
+
+
+def test_dc_loop_figures_fail_on_a_short_or_garbled_run():
+    low = dc_loop_run(0.7e-3, 1.1e-3, 0.16)
+    with pytest.raises(ParamsError, match="clock edges"):
+        params.dc_loop_figures(dc_loop_run(0.7e-3, -1.1e-3, -0.15, clocks=150), low, VDD)
+    high = dc_loop_run(0.7e-3, -1.1e-3, -0.15)
+    del high["aux"]
+    with pytest.raises(ParamsError, match="aux"):
+        params.dc_loop_figures(high, low, VDD)
+
+
+def test_dc_loop_figures_fail_with_the_start_outside_the_reach():
+    high = dc_loop_run(0.7e-3, -1.1e-3, -0.15)
+    low = dc_loop_run(0.7e-3, 1.1e-3, 0.16)
+    for table in (high, low):
+        table["aux"][table["time"] < 300e-9] = 0.2
+    with pytest.raises(ParamsError, match="start"):
+        params.dc_loop_figures(high, low, VDD)
 
 
 def clip_table(sign, peak):
@@ -439,8 +487,8 @@ def test_parameter_file_holds_every_name_in_order(tmp_path):
 
 def test_parameter_file_fails_on_a_missing_or_bad_value(tmp_path):
     values = complete_params()
-    del values["dcl_tau_s"]
-    with pytest.raises(ParamsError, match="dcl_tau_s"):
+    del values["dcl_step_v"]
+    with pytest.raises(ParamsError, match="dcl_step_v"):
         params.write_params(tmp_path / "model.params", values)
     values = complete_params()
     values["sns_clip_v"] = math.nan
@@ -509,14 +557,32 @@ def kick_table(base, size, at, tau, vdd=1.8):
 def test_kick_known_answer():
     tables = [kick_table(5e-3, 13e-3, 4e-9, 1e-9), kick_table(-5e-3, 11e-3, 3e-9, 2e-9)]
     figures = params.kick_figures(tables, 1.8)
-    assert figures["cmp_kick_v"] == pytest.approx(12e-3, rel=0.01)
+    assert figures["cmp_kick_above_v"] == pytest.approx(13e-3, rel=0.01)
+    assert figures["cmp_kick_below_v"] == pytest.approx(-11e-3, rel=0.01)
     assert figures["cmp_kick_at_s"] == pytest.approx(3.5e-9, abs=0.1e-9)
     assert figures["cmp_kick_tau_s"] == pytest.approx(1.5e-9, abs=0.1e-9)
 
 
+def test_kick_sign_follows_the_run_in_both_orders():
+    tables = [kick_table(-5e-3, 11e-3, 3e-9, 2e-9), kick_table(5e-3, 13e-3, 4e-9, 1e-9)]
+    figures = params.kick_figures(tables, 1.8)
+    assert figures["cmp_kick_above_v"] == pytest.approx(13e-3, rel=0.01)
+    assert figures["cmp_kick_below_v"] == pytest.approx(-11e-3, rel=0.01)
+
+
 def test_kick_against_the_decision_is_negative():
     tables = [kick_table(5e-3, -6e-3, 4e-9, 1e-9), kick_table(-5e-3, -6e-3, 4e-9, 1e-9)]
-    assert params.kick_figures(tables, 1.8)["cmp_kick_v"] == pytest.approx(-6e-3, rel=0.01)
+    figures = params.kick_figures(tables, 1.8)
+    assert figures["cmp_kick_above_v"] == pytest.approx(-6e-3, rel=0.01)
+    assert figures["cmp_kick_below_v"] == pytest.approx(6e-3, rel=0.01)
+
+
+def test_kick_of_one_direction_after_either_decision():
+    # +8 mV on the output whichever way the input lay
+    tables = [kick_table(5e-3, 8e-3, 4e-9, 1e-9), kick_table(-5e-3, -8e-3, 4e-9, 1e-9)]
+    figures = params.kick_figures(tables, 1.8)
+    assert figures["cmp_kick_above_v"] == pytest.approx(8e-3, rel=0.01)
+    assert figures["cmp_kick_below_v"] == pytest.approx(8e-3, rel=0.01)
 
 
 def test_kick_runs_of_one_sign_fail():
@@ -532,10 +598,143 @@ def test_kick_without_clock_fails():
         params.kick_figures([table, kick_table(-5e-3, 13e-3, 4e-9, 1e-9)], 1.8)
 
 
-def test_transient_operating_point_allowed_only_where_listed_and_finished():
+def test_transient_operating_point_voids_every_deck():
     text = LOG + "Note: Transient op started\nNote: Transient op finished successfully\n"
-    params.check_log(text, "frontend.sp")
+    for deck in ("frontend.sp", "kick.sp", "decision.sp"):
+        with pytest.raises(ParamsError):
+            params.check_log(text, deck)
+
+
+# ------------------------------------------------------------------------------
+# Bridge slope, driver slew and the parameter file
+# ------------------------------------------------------------------------------
+
+def test_common_slope_known_answer():
+    diff = {code: 300e-15 - 40e-15 * code for code in params.CODES}
+    common = {code: 0.9 * diff[code] - 70e-15 for code in params.CODES}
+    assert params.common_slope(diff, common) == approx(0.9, rel=1e-9)
+    common = {code: -2 * diff[code] for code in params.CODES}
+    assert params.common_slope(diff, common) == approx(-2.0, rel=1e-9)
+
+
+def test_common_slope_fails_without_a_moving_residual():
+    diff = {code: 1e-15 for code in params.CODES}
     with pytest.raises(ParamsError):
-        params.check_log(text, "decision.sp")
+        params.common_slope(diff, dict(diff))
     with pytest.raises(ParamsError):
-        params.check_log(LOG + "Note: Transient op started\n", "frontend.sp")
+        params.common_slope({0: 1e-15}, {0: 2e-15})
+    with pytest.raises(ParamsError):
+        params.common_slope({0: 1e-15, 1: 2e-15}, {0: 2e-15, 2: 3e-15})
+
+
+def step_table(a, b, c, slew, gain=1e5, current=5e-6):
+    """DAC steps down at 50 ns and up at 200 ns through the model's driver,
+    on a 50 ps grid."""
+    time = np.arange(0, 350e-9, 50e-12)
+    drive = np.where((time >= 50e-9) & (time < 200e-9), -current, current)
+    grid, vd = params.driver_response(gain, a, b, c, slew, time, drive, 50e-12)
+    drive = drive[:len(grid)]
+    return {"time": grid, "i(vdacp)": drive, "i(vdacn)": -drive, "v(dp)": 0.9 + vd / 2,
+            "v(dn)": 0.9 - vd / 2}
+
+
+def test_driver_response_settles_to_the_gain_and_crosses_at_the_triple_pole_time():
+    # three equal poles of 3 ns cross zero 2.674 tau after the step
+    time = np.arange(0, 200e-9, 10e-12)
+    drive = np.where(time < 50e-9, -5e-6, 5e-6)
+    grid, vd = params.driver_response(1e5, 6e-9, 9e-18, 3e-9, 0.0, time, drive, 10e-12)
+    assert vd[0] == approx(-0.5, rel=1e-9)
+    assert vd[-1] == approx(0.5, rel=1e-3)
+    zero = params.first_crossing(grid, vd, 0.0, +1, 50e-9, 100e-9, "test")
+    assert zero - 50e-9 == approx(2.674 * 3e-9, abs=0.05e-9)
+
+
+def test_driver_response_holds_each_output_to_the_slew():
+    time = np.arange(0, 200e-9, 10e-12)
+    drive = np.where(time < 50e-9, -5e-6, 5e-6)
+    grid, vd = params.driver_response(1e5, 6e-9, 9e-18, 3e-9, 20e6, time, drive, 10e-12)
+    assert np.max(np.diff(vd)) / 10e-12 == approx(2 * 20e6, rel=1e-6)
+
+
+FIT_START = {"drv_gain_ohm": 1e5, "dac_a": 5e-6}
+
+
+def test_driver_fit_finds_poles_and_slew_of_a_slewing_step():
+    table = step_table(6e-9, 1.4e-17, 4.4e-9, 30e6)
+    start = dict(FIT_START, drv_a_s=4.8e-9, drv_b_s2=1.2e-17, drv_c_s=4.8e-9, drv_slew_vps=34e6)
+    fitted, residual = params.fit_driver_step(table, start, step=50e-12)
+    assert fitted["drv_slew_vps"] == approx(30e6, rel=0.03)
+    assert residual < 0.3
+    # the model's zero crossing lands within 0.1 ns of the step it was fitted to
+    grid, vd = params.driver_response(1e5, fitted["drv_a_s"], fitted["drv_b_s2"], fitted["drv_c_s"],
+                                      fitted["drv_slew_vps"], table["time"], table["i(vdacp)"], 50e-12)
+    zero = params.first_crossing(grid, vd, 0.0, +1, 200e-9, 260e-9, "fit")
+    truth = params.first_crossing(table["time"], table["v(dp)"] - table["v(dn)"], 0.0, +1,
+                                  200e-9, 260e-9, "truth")
+    assert abs(zero - truth) < 0.1e-9
+
+
+def test_driver_fit_writes_no_slew_where_the_step_is_linear():
+    table = step_table(6e-9, 1.4e-17, 4.4e-9, 0.0)
+    start = dict(FIT_START, drv_a_s=4.8e-9, drv_b_s2=1.2e-17, drv_c_s=4.8e-9, drv_slew_vps=34e6)
+    fitted, residual = params.fit_driver_step(table, start, step=50e-12)
+    assert fitted["drv_slew_vps"] == 0.0
+    assert residual < 0.3
+
+
+def test_driver_fit_residual_of_a_bad_fit_is_large():
+    table = step_table(6e-9, 1.4e-17, 4.4e-9, 30e6)
+    start = dict(FIT_START, drv_a_s=12e-9, drv_b_s2=5.6e-17, drv_c_s=8.8e-9, drv_slew_vps=30e6)
+    _, residual = params.fit_driver_step(table, start, step=50e-12, iterations=0)
+    assert residual > 3
+
+
+def test_parameter_file_comment_line_round_trip(tmp_path):
+    values = {name: (1 if name in params.INTEGERS else 0.5) for name in params.NAMES}
+    path = tmp_path / "model.params"
+    params.write_params(path, values, "written by make model_case")
+    lines = path.read_text().splitlines()
+    assert lines[0] == "# written by make model_case"
+    assert lines[1].split()[0] == params.NAMES[0]
+    assert params.read_params(path) == values
+    with pytest.raises(ParamsError):
+        params.write_params(path, values, "two\nlines")
+
+
+@pytest.mark.parametrize("text", ["vdd 1.8\n", "vdd one\n", "vdd 1.8 2\n"])
+def test_parameter_file_reader_fails_on_a_short_or_garbled_file(tmp_path, text):
+    path = tmp_path / "model.params"
+    path.write_text(text)
+    with pytest.raises(ParamsError):
+        params.read_params(path)
+
+
+def test_case_file_reads_with_its_comment_line():
+    case = Path(__file__).resolve().parent / "cases" / "model_tt.params"
+    lines = case.read_text().splitlines()
+    assert lines[0].startswith("# ")
+    assert params.read_params(case)["code"] in params.CODES
+
+
+def test_sense_fit_recovers_the_poles_of_a_current_step():
+    time = np.arange(0, 400e-9, 50e-12)
+    current = np.where((time >= 100e-9) & (time < 300e-9), 1e-6, 0.0)
+    grid, sense = params.driver_response(2e5, 2.6e-8, 4.2e-16, 6.1e-9, 0.0, time, current, 50e-12)
+    table = {"time": grid, "i(vsstep)": current[:len(grid)], "v(sense_p)": 0.9 + sense / 2,
+             "v(sense_n)": 0.9 - sense / 2}
+    start = {"sns_gain_ohm": 2e5, "sns_a_s": 2.2e-8, "sns_b_s2": 5e-16, "sns_c_s": 5e-9}
+    fitted, residual = params.fit_sense_step(table, start, step=50e-12)
+    assert residual < 0.2
+    assert fitted["sns_a_s"] == approx(2.6e-8, rel=0.05)
+    assert fitted["sns_c_s"] == approx(6.1e-9, rel=0.1)
+    _, residual = params.fit_sense_step(table, start, step=50e-12, iterations=0)
+    assert residual > 1
+
+
+def test_sense_fit_fails_without_a_step():
+    time = np.arange(0, 100e-9, 50e-12)
+    table = {"time": time, "i(vsstep)": np.zeros_like(time), "v(sense_p)": np.full_like(time, 0.9),
+             "v(sense_n)": np.full_like(time, 0.9)}
+    with pytest.raises(ParamsError):
+        params.fit_sense_step(table, {"sns_gain_ohm": 2e5, "sns_a_s": 2e-8, "sns_b_s2": 4e-16,
+                                      "sns_c_s": 6e-9})

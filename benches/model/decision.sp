@@ -57,7 +57,7 @@ xcomparator vdd 0 clkc inp inn auxp auxn comp comp_b khalba_comparator
 xretime     vdd 0 clk rst_n test_en comp prbs bit dac_d dac_db clkc khalba_retime
 
 * the DC loop loads d and db only; its outputs stay off the comparator
-xdcloop     vdd 0 dac_d dac_db test_en loop_p loop_n khalba_dc_loop
+xdcloop     vdd 0 ibias rst_n dac_d dac_db test_en loop_p loop_n khalba_dc_loop
 
 * DAC into summing nodes held at mid-rail, which read its currents
 xbias       vdd 0 ibias vbp vcm_bias khalba_bias

@@ -8,13 +8,6 @@ KHALBA model parameters, driver and sense stage responses
 
 .param code = $TRIM_CODE
 
-* The closed trim bits leave their sp balance plates on off switches only,
-* and the operating point then falls back to a transient one that leaves the
-* slow loops unsettled (7 mV across the sense outputs at tt). 1 Tohm from
-* every node to ground gives those plates a path and shifts the sense
-* outputs by about 12 uV.
-.option rshunt = 1e12
-
 * tight truncation-error limit, so the long maximum step still follows the
 * driver's edges
 .option trtol = 1
@@ -56,6 +49,10 @@ rinn   inn_source inn 1k
 ixdrv  sumn    sump dc 0 ac 0
 ixsns  sn      sp   dc 0 ac 0
 
+* sense step source, idle until its pulse is set, with a meter into sp
+isstep sn      sstep pulse(0 0 1 1n 1n 1 2)
+vsstep sstep   sp   0
+
 * ------------------------------------------------------------------------------
 * Blocks as in the top level
 * ------------------------------------------------------------------------------
@@ -71,7 +68,7 @@ xbridge     vdd 0 dp dn sp sn trim3 trim2 trim1 trim0 khalba_cc_array
 xsense      vdd 0 ibias vcm test_en sp sn sense_p sense_n sense_p sense_n sense_tail sense_tail
 +           khalba_sense
 xcomparator vdd 0 clkc sense_p sense_n auxp auxn comp comp_b khalba_comparator
-xdcloop     vdd 0 dac_d dac_db test_en auxp auxn khalba_dc_loop
+xdcloop     vdd 0 ibias 0 dac_d dac_db test_en auxp auxn khalba_dc_loop
 
 cw_sump    sump    0 30f
 cw_sumn    sumn    0 30f
@@ -82,6 +79,9 @@ cw_dac_db  dac_db  0 20f
 cw_clkc    clkc    0 30f
 cw_comp    comp    0 20f
 cload_comp comp    0 5f
+
+* the SR latch holds with two stable states, so its state is given
+.nodeset v(comp)=0 v(comp_b)={vdd}
 
 * ------------------------------------------------------------------------------
 * Resonator and pads
@@ -99,7 +99,7 @@ cpad_sp sp    0     1p
 set num_threads=1
 set numdgt=15
 save dp dn sp sn sump sumn sense_p sense_n inp inn inp_source inn_source vdd dac_d
-+    vdacp#branch vdacn#branch
++    vdacp#branch vdacn#branch vsstep#branch
 set wr_singlescale
 set wr_vecnames
 
@@ -134,7 +134,7 @@ alter vinn dc = $mid
 
 * full DAC steps down and up
 tran 0.5n 500n
-wrdata step.txt v(dac_d) v(dp) v(dn)
+wrdata step.txt v(dac_d) v(dp) v(dn) i(vdacp) i(vdacn)
 
 * differential current into the summing nodes
 alter ixdrv acmag = 1
@@ -162,7 +162,8 @@ alter ixdrv acmag = 0
 * ------------------------------------------------------------------------------
 
 * differential current into sp and sn
-alter rm r = 5e12
+* the arm is opened at Cm, so its inner nodes keep their DC path
+alter cm = 17.7e-24
 alter ixsns acmag = 1
 ac lin 1 10k 10k
 let sns_f_0 = real(frequency)
@@ -193,6 +194,12 @@ dc ixsns 0 20u 0.5u
 wrdata clip_pos.txt v(sense_p) v(sense_n)
 dc ixsns 0 -20u -0.5u
 wrdata clip_neg.txt v(sense_p) v(sense_n)
+
+* 1 uA step into sp and out of sn from 100 ns to 300 ns
+alter @isstep[pulse] = [ 0 1u 100n 1n 1n 199n 1 ]
+tran 0.2n 400n
+wrdata sense_step.txt v(sense_p) v(sense_n) i(vsstep)
+alter @isstep[pulse] = [ 0 0 1 1n 1n 1 2 ]
 
 * test mode, four times Rf
 alter vtest dc = $vdd_level

@@ -8,10 +8,6 @@ KHALBA model parameters, comparator kickback on the sense outputs
 
 .param code = $TRIM_CODE
 
-* The balance plates of closed trim bits sit on off switches only, and
-* without a shunt the operating point falls back to a transient one.
-.option rshunt = 1e12
-
 * ------------------------------------------------------------------------------
 * Supply, clock and code
 * ------------------------------------------------------------------------------
@@ -62,10 +58,14 @@ cw_clkc    clkc    0 30f
 cw_comp    comp    0 20f
 cload_comp comp    0 5f
 
-* resonator with its motional arm open, pads
-rm      dp    mems1 1e12
+* the SR latch holds with two stable states, so its state is given
+.nodeset v(comp)=0 v(comp_b)={vdd}
+
+* resonator with its motional arm open at Cm, so its inner nodes keep
+* their DC path, pads
+rm      dp    mems1 5k
 lm      mems1 mems2 0.358
-cm      mems2 sp    17.7f
+cm      mems2 sp    17.7e-24
 c0      dp    sp    2p
 cpad_dp dp    0     1p
 cpad_sp sp    0     1p

@@ -16,9 +16,9 @@ The input current and the DAC current add at the driver's virtual ground. The
 driver drives the resonator and the bridge differentially, the sense amplifier
 turns the motional current into a voltage, the comparator samples it on the
 rising clock edge, and a flip-flop retimes the decision onto the DAC one clock
-later. A slow DC loop feeds the low-passed DAC drive back to a small second
-input pair of the comparator, so a quantizer offset cannot hold the bit
-constant.
+later. A DC loop integrates the DAC drive into a charge pump and feeds it
+back to a small second input pair of the comparator, so a quantizer offset
+cannot hold the bit constant and leaves no mean in the bitstream.
 
 ```
           Rin       +--------+ dp      off-chip MEMS (Rm Lm Cm, C0)      sp +---------+   +------------+
@@ -98,13 +98,14 @@ the main one, on a core each. Other targets are listed below.
 
 | Target | Runs |
 |---|---|
-| `make model` | the block runs and the real-number model at tt, ss_cold and ff_hot: SQNR, stable range, the band-edge tone under an offset |
+| `make model` | the block runs and the real-number model at tt, ss_cold and ff_hot: SQNR with its spreads, stable range, the named levels under offset, the bitstream mean, the band-edge tone under an offset; every quoted model figure goes to build/model/figures.csv with the commit |
+| `make model_case` | tests/cases/model_tt.params from the block runs at tt, for the logic bench and the tests |
 | `make agreement` | the make typ modulator and the model with the same tone, trim code and window, at tt |
 | `make logic` | the correlator's self-checking bench around the model, and its reset test |
 | `make flow` | the stock OpenROAD flow on the correlator, timed at the slow and fast corners |
 | `make corners` | the modulator at ss_cold and ff_hot, and the comparator and trim benches under fixed-seed mismatch at every corner |
 | `make testmode` | the production test at every corner |
-| `make long` | the modulator at tt for 2048 clocks after 100, SQNR with the tone on an FFT bin |
+| `make long` | the modulator at tt for 2048 clocks after 100 at three tones on FFT bins, and the model over the same windows; build/long.txt names the run |
 | `make noise` | the in-band noise estimate from .noise at tt |
 | `make plots` | the loop-gain, model spectrum, SQNR against level and correlator plots in doc/ |
 | `make crossed` | each block's shortest bench at six crossed corners (runs/crossed.toml), outside CI |
@@ -112,9 +113,8 @@ the main one, on a core each. Other targets are listed below.
 | `make pictures` | doc/CELL.png from each drawn cell |
 
 `signoff sim` ends with a non-zero status when a row that it judges is
-missed, so `make model` does while the SQNR row is missed. `make plots`
-does not stop on a missed row; its plot scripts fail on any run that left no
-data.
+missed. `make model` and `make plots` do not stop on a missed row; their
+figure and plot scripts fail on any run that left no data.
 
 ## Documents
 

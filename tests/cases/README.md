@@ -2,4 +2,4 @@
 
 | file | what it is | made by |
 |---|---|---|
-| model_tt.params | block-run parameters of the model at tt, trim code 7, for the correlator's logic bench | `scripts/model_params.py` through `signoff sim signoff/khalba.toml model_params --corner tt`, copied from the run folder |
+| model_tt.params | block-run parameters of the model at tt, nearest trim code, for the correlator's logic bench and the model tests | `make model_case` (the model_params bench at tt, then `scripts/model_params.py --copy`), which writes the first comment line |
