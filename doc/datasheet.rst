@@ -152,7 +152,7 @@ driver_pm and sense_pm of section 6.
 The table below holds every row of the specification and of the project
 at every corner where it is judged, with the worst sample where a row takes
 mismatch samples. The figures come from ``signoff run signoff/khalba.toml``
-in the clean-clone ``.ci/run`` of commit 530d6b2. The source
+in the clean-clone ``.ci/run`` of commit 3159344. The source
 column tells how each figure was made: "transistors" is the whole modulator
 or a block bench in ngspice with the driver, the sense amplifier and the Cc
 array as extracted layout (capacitance only) and the other blocks as
@@ -265,20 +265,26 @@ the pads 0.2 pF smaller, because at the trim code the few mV left are shaped
 by common-mode paths that the model does not follow.
 
 The agreement bench runs the make typ modulator on transistors at tt, then
-the model with the same tone, trim code (7) and window. Its peak sense output
-is 0.13 dB under the transistors' (33.8 against 34.3 mV), within the
-specification's 1 dB. The comparator's regeneration kick sets much of the peak, so
-the model carries it, and both peaks are read on the same 1 ns grid.
+the model with the same tone, trim code and window. It compares the peak
+sense output (the specification's row, agreement) and, because the
+comparator's regeneration kick sets much of that peak, the rms of the
+sense voltage sampled at the comparator's instants before its kick (project
+row agreement_sampled), and prints the ones share of both. Both rows are
+within 1 dB in the clean-clone ``.ci/run`` of commit 3159344: the peak
+reads -0.32 dB (33.1 against 34.3 mV), the sampled rms +0.77 dB (5.45
+against 4.99 mV), and the ones share is 0.505 against 0.500.
 
-Over the 2048 clocks of ``make long`` the model reads 46.0 dB at tt (the
-model bench's figure sqnr_2048_db) and ``make long`` on transistors 43.6 dB
-(``signoff sim signoff/khalba.toml modulator_long --corner tt`` on the
-circuit of commit 18dd75f, reltol 1e-4), 2.4 dB apart. The long run sets
-reltol 1e-4 for itself: at ngspice's 1e-3 the same record read 37.5 dB and
-at 1e-4 44.3 dB on the circuit before the comparator repair (design notes,
-note 46). A 2048-clock record has 16 bins in the channel, so one reading
-scatters by several dB: twelve 2048-clock windows of one model run read
-41.9 to 48.4 dB.
+``make long`` runs the modulator on transistors for 2048 clocks after 100 at
+three tones on FFT bins, at the reltol of 1e-4 that an SQNR read from a
+transient needs (design notes, note 46), and the model over the same
+windows, and writes both with their spread to build/long.txt. It takes
+about three CPU hours and was not run on this revision. The last long run,
+at one tone on the circuit of commit 18dd75f, read 43.6 dB on transistors
+against 46.0 dB in the model. A 2048-clock record has 16 bins in the
+channel, so one reading scatters by several dB: the model bench prints the
+spread of eight consecutive 2048-clock windows (sqnr_2048_min_db,
+sqnr_2048_max_db), which read 44.5 to 48.4 dB at tt and 41.9 to 48.0 dB
+over the three corners in the same run.
 
 The plots below were made by ``make plots`` on the tree of commit 18dd75f
 from the model's runs: the bitstream spectrum at -6 dBFS at tt, and the SQNR
@@ -488,6 +494,15 @@ The pictures below are made from the GDS by scripts/layout_png.py
 
 13. Run times
 -------------
+
+The clean-clone ``.ci/run`` of commit 3159344, with nothing beside it on
+8 cores, spent 3162 s on the rows of signoff/khalba.toml alone, against the
+30 minutes that CI aims at for the whole run. The model benches now run
+their tone runs four at a time with the spreads and offsets of section 7,
+offset_sigma runs 20 samples at each corner, and the model_timing,
+model_level, dc_loop and spike_residue benches are new; the test-mode runs
+and the three whole modulators still set the critical path. The table below
+is from the earlier run of commit 852248d and was not remade for this one.
 
 The wall times of the runs of the clean-clone ``.ci/run`` of commit 852248d
 are listed below. Each run is one ngspice thread (the flow takes two cores),

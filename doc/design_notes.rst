@@ -824,11 +824,13 @@ measurements were rebuilt. The failures met on the way are listed below.
     it near 0.5 V (6 nA at tt, 51 nA at ff_hot). The comparator's SR latch,
     which holds through the reset phase with two stable states, is given its
     state by a node set in the benches, and the block runs of the model no
-    longer need a shunt, so their check now fails any fallback. Some
-    mismatch samples of the trim and sense_offset benches at ff_hot still
-    fall back. In one trim sample a solve with the shunt fell back in the
-    same analysis and reached the same point within 12 uV, so no further
-    node without a DC path was found behind it.
+    longer need a shunt, so their check now fails any fallback. In the
+    clean-clone run of commit 3159344 these still fell back: every
+    sense_offset sample at ss_cold and one at ff_hot, four of ten trim
+    samples at ff_hot, and the modulator, offset_start, sense_loop and
+    spike_residue runs at ff_hot. In one trim sample a solve with the shunt
+    fell back in the same analysis and reached the same point within 12 uV,
+    so no further node without a DC path was found behind it.
 
 65. **Sense residue on the drawn stage.** The new row spike_residue reads
     7.69 / 7.04 / 10.81% at tt / ss_cold / ff_hot on the extracted layout
@@ -920,6 +922,10 @@ stay recorded there.
      - -12.5 / -12.5 / -12.5
      - no: stable_cc6 is missed at every corner and ff_hot falls to 41 dB
 
+The kept state, the first row, reads 44.2 / 43.0 / 43.8 dB in the
+clean-clone ``.ci/run`` of commit 3159344, whose block runs no longer carry
+the 1e12 ohm shunt; that alone moved the readings by up to 0.4 dB.
+
 Before the attempts the model was used to find the loss, at ss_cold on the
 block parameters of attempt 1. With the driver's slew limit, the
 comparator's kick, the driver's common-mode kick, the bridge residual and
@@ -989,10 +995,8 @@ on the pending list, with its figure.
   old residue row (residue_pct) stays, read with the resonator connected.
 - The model's sense path misses its timing and fit checks at ss_cold and
   ff_hot (note 55).
-- A few mismatch samples of the trim and sense_offset benches at ff_hot
-  still reach their operating point by ngspice's transient fallback. In one
-  trim sample a solve with a 1e12 ohm shunt on every node fell back as well
-  and reached the same point within 12 uV (note 64).
+- Some benches still reach their operating point by ngspice's transient
+  fallback, most of them at ff_hot and sense_offset at ss_cold (note 64).
 - The drawn core's repairs (RV24 to RV30), the nets between blocks (RV22),
   the trim procedure's rejection rules (RV21) and the fourth-order mode
   (DR13 to DR15) are open (design review, sections 4 and 5).

@@ -81,9 +81,9 @@ def limit_text(row):
 
 def source(row):
     bench = row["figure"].split(".")[0]
-    if bench == "model":
+    if bench in ("model", "model_level"):
         return "model"
-    if bench == "agreement":
+    if bench in ("agreement", "model_timing"):
         return "model, transistors"
     if bench in ("logic", "flow"):
         return "logic"

@@ -52,3 +52,9 @@ def test_statistic_written_by_signoff_is_taken_as_it_is(tmp_path):
     path.write_text('row,where,value,unit,netlist\noffset_sigma,"tt, sigma of 20 samples",1.77,mV,x\n')
     values = results_table.read_values(path)
     assert results_table.figure({"max": 2, "statistic": "sigma"}, values["offset_sigma"]["tt"]) == 1.77
+
+
+def test_source_of_model_and_timing_rows():
+    assert results_table.source({"figure": "model_level.offset_mean"}) == "model"
+    assert results_table.source({"figure": "model_timing.timing_error_ns"}) == "model, transistors"
+    assert results_table.source({"figure": "spike_residue.residue_pct"}) == "transistors"

@@ -33,40 +33,43 @@ cannot hold the bit constant and leaves no mean in the bitstream.
 ## Results
 
 The figures below come from `signoff run signoff/khalba.toml` in the
-clean-clone `.ci/run` of commit 530d6b2, which exited 0 in 22.6 minutes on
-8 cores (`signoff/khalba.toml` SIGNOFF OPEN, the three drawn blocks' own
-configurations SIGNOFF PASS), with the driver, the sense amplifier and
-the Cc array as extracted layout (capacitance only) and every other block as
-schematic; the model rows come from the real-number model with its
-parameters from block runs at each corner on the same netlists. Limits are
-the specification's, except the rows marked (project). Every row at every
-corner is in doc/datasheet.rst, section 6, and every missed row is on the
-pending list with its figure.
+clean-clone `.ci/run` of commit 3159344 (8 cores), with the driver, the sense
+amplifier and the Cc array as extracted layout (capacitance only) and every
+other block as schematic; the model rows come from the real-number model with
+its parameters from block runs at each corner on the same netlists. Limits
+are the specification's, except the rows marked (project). Every missed row
+is on the pending list with its figure and the attempts made.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| In-band SQNR at -6 dBFS (dB) | at least 45 | 44.4 | 41.4 | 43.6 | model (missed) |
-| Largest stable input (dBFS) | at least -3 | -1 | -0.5 | -1 | model |
-| Largest stable input, Cc 6% off C0 (dBFS) | at least -6 | -1.5 | -1 | -2 | model |
-| Band-edge tone at -40 dBFS from rest, 6 mV offset (dBFS, project) | at least -46 | -40.0 | -41.7 | -45.8 | model |
-| Model peak sense output against transistors (dB) | -1 to 1 at tt | -0.13 | | | model and transistors |
-| Bitstream tone at -6 dBFS (dBFS) | -7 to -5 | -6.01 | -6.23 | -5.76 | transistors |
-| Peak sense output (V diff) | at most 0.6 | 0.034 | 0.039 | 0.047 | transistors |
+| In-band SQNR at -6 dBFS, worst of no offset and +-3 sigma (dB) | at least 45 | 44.2 | 43.0 | 43.8 | model (missed) |
+| Largest stable input (dBFS) | at least -3 | -1 | -1 | -1.5 | model |
+| Largest stable input, Cc 6% off C0 (dBFS) | at least -6 | -1.5 | -1.5 | -12.5 | model (missed at ff_hot) |
+| Unstable runs at the named levels under +-3 sigma (project) | 0 | 0 | 0 | 3 | model (missed at ff_hot) |
+| Bitstream mean under +-3 sigma of offset (project) | at most 0.01 | 0.0004 | 0.0002 | 0.0002 | model |
+| Band-edge tone at -40 dBFS from rest, 6 mV offset (dBFS, project) | at least -46 | -31.1 | -31.1 | -246 | model (missed at ff_hot) |
+| Model timing against the block runs (ns, project) | at most 1 | 0.37 | 1.47 | 0.83 | model and transistors (missed at ss_cold) |
+| Model sense-step residual (%, project) | at most 2 | 1.4 | 8.2 | 5.9 | model and transistors (missed) |
+| Model peak sense output against transistors (dB) | -1 to 1 at tt | -0.32 | | | model and transistors |
+| Model sampled sense rms against transistors (dB, project) | -1 to 1 at tt | 0.77 | | | model and transistors |
+| Bitstream tone at -6 dBFS (dBFS) | -7 to -5 | -6.03 | -6.13 | -5.85 | transistors |
+| Peak sense output (V diff) | at most 0.6 | 0.034 | 0.040 | 0.047 | transistors |
 | Supply current (uA) | at most 410 at tt | 278 | | | transistors |
+| Wrong decisions; decisions judged of 199 (project) | 0 | 0; 129 | 0; 140 | 0; 143 | transistors |
 | Driver phase margin (deg) | at least 55 | 63.8 | 62.7 | 68.3 | transistors |
-| Sense phase margin (deg) | at least 55 | 71.1 | 85.6 | 60.7 | transistors |
-| Feedthrough at 1.25 fc, worst of 10 samples (dB) | at most -40 | -50.0 | -47.2 | -46.6 | transistors |
+| Sense phase margin (deg) | at least 55 | 70.5 | 85.4 | 59.9 | transistors |
 | Test-mode signs right, each of 3 samples | at least 2 | 2 | 2 | 2 | transistors with the correlator |
 | Start-up settling (us) | at most 5 | 2.0 | 2.1 | 2.0 | transistors |
-| Correlator bench failures, reset unknowns | 0 | 0, 0 | | | logic |
-| Correlator slack, slow / fast corner (ns); route violations | at least 0; 0 | 0.715 / 0.229; 0 | | | OpenROAD flow |
-| Offset of sense stage and comparator, sigma of 20 (mV, project) | at most 2 | 1.77 | | | transistors |
-| Sense residue one clock after a DAC swap (%, project) | at most 5 | 2.7 | 5.7 | 6.9 | transistors (missed) |
+| Offset of sense stage and comparator, sigma of 20 (mV, project) | at most 2 | 1.59 | 1.57 | 1.72 | transistors |
+| DC loop reach at the comparator input (mV, project) | at least 8 | 16.6 | 12.7 | 22.4 | transistors |
+| DC loop step a clock (uV, project) | 50 to 155 | 103 | 79 | 140 | transistors |
+| DC loop settling from rest (us, project) | at most 100 | 9.7 | 12.7 | 7.1 | transistors |
+| Sense residue with the resonator connected (%, project) | at most 5 | 2.5 | 5.6 | 4.0 | transistors (missed at ss_cold) |
 
-The model is 0.13 dB under the transistors' peak sense output at tt. Over
-the 2048 clocks of `make long` it reads 46.0 dB and the transistors 43.6 dB
-(commit 18dd75f's circuit), at the reltol of 1e-4 that the long run needs
-(doc/datasheet.rst, section 7).
+The bridge spike left one clock after a DAC swap (spike_residue, project,
+at most 5%) reads 7.69 / 7.04 / 10.81% (missed). Feedthrough, the
+correlator's bench and flow, and every other row are listed at every corner
+in doc/datasheet.rst, section 6, from the same run.
 
 ## Set-up and commands
 
