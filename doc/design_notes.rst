@@ -975,6 +975,17 @@ and fit hold at every corner. Three forms of the sense check were tried
 (note 54): the far end of the trim range, C0 raised by 5% and by 10%, the
 last with the pads lowered; none holds at ss_cold.
 
+Of the four planted faults, comparator_aux_swapped (aux_gain) and
+testmode_rising_capture (logic_bench) were caught in the clean-clone run of
+commit 3159344. comparator_pair_swapped now aims at stable_named_levels,
+which misses at ff_hot without the fault, so sign-off could not judge it.
+dc_loop_sign_turned aims at offset_mean; with d and db swapped the ff_hot
+block runs reached their operating point only by the transient fallback,
+which the block runs now refuse, so the row got no value at ff_hot and the
+catch was not counted. At tt the patched model reads a mean of 0.678
+against the 0.01 row (model_level on a patched copy). Both faults are on the
+pending list.
+
 7. Open items
 -------------
 
