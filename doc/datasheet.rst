@@ -61,8 +61,9 @@ Port       Dir      Description
 =========  =======  ==============================================================
 vdd        supply   1.7 to 1.9 V
 vss        supply   ground
-inp, inn   in       differential input; 0 dBFS = 0.5 V peak differential with a
-                    1 kohm source per leg (input current equal to the DAC's)
+inp, inn   in       differential input; 0 dBFS is the input whose current into
+                    the summing nodes equals the DAC's, 0.5 V peak differential
+                    with a 1 kohm source per leg at tt
 ibias      in       10 uA reference current into the part
 clk        in       8 MHz clock
 dp         inout    resonator drive pin
@@ -104,6 +105,13 @@ tt       tt       1.8 V    27 C    typical
 ss_cold  ss       1.7 V    -40 C   high
 ff_hot   ff       1.9 V    85 C    low
 =======  =======  =======  ======  ============
+
+Full scale is defined by current, so its voltage follows the on-chip input
+resistors over the corners, while the DAC current follows the external
+reference. It lies above 0.5 V at ss_cold, where the resistors are high, and
+below it at ff_hot, where they are low. Every dBFS figure in this datasheet
+is referred to its own corner's full scale, which the modulator bench prints
+as fullscale_v.
 
 The trim's range for the part's own C0 tolerance is given in section 9.
 
@@ -159,7 +167,11 @@ array as extracted layout (capacitance only) and the other blocks as
 schematic; "model" is the real-number model of section 7 with its parameters
 from block runs at that corner on the same netlists; "logic" is the
 correlator's RTL in Icarus or its routed netlist in OpenROAD. Rows named in
-signoff/pending are unmet, with the reason given there.
+signoff/pending are unmet, with the reason given there. The tone rows
+(function_typ, function_corners and model_offset_start) give the bitstream's
+tone times the NRZ DAC's sinc(fin/fs), which is 0.90 (-0.91 dB) at fc, so
+they read about 0.9 dB below the tone in the bitstream itself. A decimator's
+gain must be set from the bitstream rather than from these rows.
 
 .. include:: results.rst
 

@@ -432,6 +432,12 @@ section 6.
      - maintainability
      - Open.
      - open (pending list)
+   * - RV31
+     - The datasheet's 0.5 V full scale held at tt only, and the tone rows
+       left out their NRZ sinc reference.
+     - misleads users by 0.9 dB
+     - Both stated in the datasheet and README.
+     - documents only
 
 5. Review of the plan revision
 ------------------------------

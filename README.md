@@ -38,7 +38,11 @@ amplifier and the Cc array as extracted layout (capacitance only) and every
 other block as schematic; the model rows come from the real-number model with
 its parameters from block runs at each corner on the same netlists. Limits
 are the specification's, except the rows marked (project). Every missed row
-is on the pending list with its figure and the attempts made.
+is on the pending list with its figure and the attempts made. Full scale is
+the input whose current equals the DAC's, so its voltage follows the on-chip
+input resistors (0.5 V peak differential with a 1 kohm source per leg at
+tt). Tones in the bitstream are referred through the NRZ DAC's sinc, about
+0.9 dB below the tone in the bitstream itself.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
@@ -52,7 +56,7 @@ is on the pending list with its figure and the attempts made.
 | Model sense-step residual (%, project) | at most 2 | 1.4 | 8.2 | 5.9 | model and transistors (missed) |
 | Model peak sense output against transistors (dB) | -1 to 1 at tt | -0.32 | | | model and transistors |
 | Model sampled sense rms against transistors (dB, project) | -1 to 1 at tt | 0.77 | | | model and transistors |
-| Bitstream tone at -6 dBFS (dBFS) | -7 to -5 | -6.03 | -6.13 | -5.85 | transistors |
+| Bitstream tone at -6 dBFS, referred through the NRZ DAC's sinc (dBFS) | -7 to -5 | -6.03 | -6.13 | -5.85 | transistors |
 | Peak sense output (V diff) | at most 0.6 | 0.034 | 0.040 | 0.047 | transistors |
 | Supply current (uA) | at most 410 at tt | 278 | | | transistors |
 | Wrong decisions; decisions judged of 199 (project) | 0 | 0; 129 | 0; 140 | 0; 143 | transistors |
