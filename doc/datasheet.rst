@@ -108,10 +108,19 @@ ff_hot   ff       1.9 V    85 C    low
 
 Full scale is defined by current, so its voltage follows the on-chip input
 resistors over the corners, while the DAC current follows the external
-reference. It lies above 0.5 V at ss_cold, where the resistors are high, and
-below it at ff_hot, where they are low. Every dBFS figure in this datasheet
-is referred to its own corner's full scale, which the modulator bench prints
-as fullscale_v.
+reference. Every dBFS figure in this datasheet is referred to its own
+corner's full scale. The modulator bench prints it as fullscale_v, and the
+figures below are from that bench in the clean-clone ``.ci/run`` of commit
+8691417, with the driver, the sense amplifier and the Cc array as extracted
+layout (capacitance only) and the other blocks as schematic.
+
+=======  ================================================
+Corner   Full scale, 1 kohm source a leg (V peak diff)
+=======  ================================================
+tt       0.502
+ss_cold  0.542
+ff_hot   0.451
+=======  ================================================
 
 The trim's range for the part's own C0 tolerance is given in section 9.
 
